@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CONFIG := signoff/honedslew.toml
-CELLS := bias ota_core sc_int1 sc_int2 comparator clkgen
+CELLS := bias ota cmfb sc_int1 sc_int2 comparator clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON := python3
@@ -46,7 +46,7 @@ signoff: netlists
 # RECORDED RUNS, OUTSIDE CI
 ota1-mismatch: netlists
 	@mkdir -p runs
-	signoff sim $(CONFIG) ota1_mismatch --corner tt --samples 30 | tee runs/ota1_mismatch.log
+	signoff sim $(CONFIG) ota1_mismatch --corner tt --samples 30 -j 2 | tee runs/ota1_mismatch.log
 	PYTHONPATH=python $(PYTHON) -m honedslew.mismatch build/signoff/honedslew.sim.ota1_mismatch/spec/ota1_mismatch \
 	  --csv runs/ota1_mismatch.csv | tee runs/ota1_mismatch.txt
 

@@ -6,7 +6,9 @@ honedslew integrator loop stability testbench, four frozen cases per loop
 * FROZEN PHASE AND BOOST
 * hold=1 freezes the hold phase p1, hold=0 the transfer phase p2 with the DAC on vrefp.
 * boost=1 forces current into one boost diode, beyond the largest boost seen in a transient
-* (about 295 nA of tail in OTA1 and 150 nA in OTA2).
+* (about 295 nA of tail in OTA1 and 150 nA in OTA2). The current enters ahead of the gate that
+* holds the boost off during p1, so in the hold cases the circuit itself keeps the tail idle.
+* Each OTA has its own supply source, and its current is printed in every case.
 .param hold=1
 .param boost=0
 .param force1=40n
@@ -14,6 +16,10 @@ honedslew integrator loop stability testbench, four frozen cases per loop
 .param level1={hold*vdd}
 .param level2={(1-hold)*vdd}
 vsupply vdd 0 dc {vdd}
+vota1 vdd_ota1 0 dc {vdd}
+vota2 vdd_ota2 0 dc {vdd}
+vcota1 vdd_cota1 0 dc {vdd}
+vcota2 vdd_cota2 0 dc {vdd}
 vp1 p1 0 dc {level1}
 vp1b p1b 0 dc {vdd-level1}
 vp1d p1d 0 dc {level1}
@@ -45,29 +51,29 @@ vdm1p gate1p sum1p dc 0 ac 0
 vdm1n gate1n sum1n dc 0 ac 0 180
 idm1p 0 gate1p dc 0 ac 0
 idm1n 0 gate1n dc 0 ac 0 180
-xota1 vdd 0 gate1n gate1p x1p x1n vcm ib1 p1 p1b p2 p2b ota_core
+xota1 vdd_ota1 0 gate1n gate1p x1p x1n vcm ib1 p1 p1b p2 p2b ota_core
 xint2 vdd 0 x1p x1n sum2p sum2n x2p x2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
 vdm2p gate2p sum2p dc 0 ac 0
 vdm2n gate2n sum2n dc 0 ac 0 180
 idm2p 0 gate2p dc 0 ac 0
 idm2n 0 gate2n dc 0 ac 0 180
-xota2 vdd 0 gate2n gate2p x2p x2n vcm ib2 p1 p1b p2 p2b ota_core
+xota2 vdd_ota2 0 gate2n gate2p x2p x2n vcm ib2 p1 p1b p2 p2b ota_core
 xcmp vdd 0 x2p x2n p1 decision decisionb comparator
-iboost1 vdd xota1.x1.ya dc {boost*force1}
-iboost2 vdd xota2.x1.ya dc {boost*force2}
+iboost1 vdd xota1.xota.ya dc {boost*force1}
+iboost2 vdd xota2.xota.ya dc {boost*force2}
 
 * COMMON-MODE LOOPS, BROKEN BETWEEN THE CMFB AND THE OTA
 * A second copy of both integrators, with the OTA and its CMFB placed apart.
 xcint1 vdd 0 inp inn csum1p csum1n cx1p cx1n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int1
-xcota1 vdd 0 csum1n csum1p cx1p cx1n ib1c cforward1 ctrim1 ota
+xcota1 vdd_cota1 0 csum1n csum1p cx1p cx1n ib1c cforward1 ctrim1 ota
 vcm1 cforward1 creturn1 dc 0 ac 0
 icm1 0 cforward1 dc 0 ac 0
 xccmfb1 vdd 0 cx1p cx1n vcm ctrim1 creturn1 p1 p1b p2 p2b cmfb
 xcint2 vdd 0 cx1p cx1n csum2p csum2n cx2p cx2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xcota2 vdd 0 csum2n csum2p cx2p cx2n ib2c cforward2 ctrim2 ota
+xcota2 vdd_cota2 0 csum2n csum2p cx2p cx2n ib2c cforward2 ctrim2 ota
 vcm2 cforward2 creturn2 dc 0 ac 0
 icm2 0 cforward2 dc 0 ac 0
 xccmfb2 vdd 0 cx2p cx2n vcm ctrim2 creturn2 p1 p1b p2 p2b cmfb
@@ -127,6 +133,15 @@ foreach hold 1 0
     alterparam hold=$hold
     alterparam boost=$boost
     reset
+    op
+    let supply1 = -i(vota1)*1e9
+    let supply2 = -i(vota2)*1e9
+    let csupply1 = -i(vcota1)*1e9
+    let csupply2 = -i(vcota2)*1e9
+    echo "supply_int1_{$phase}_{$mode}_na = $&supply1"
+    echo "supply_int2_{$phase}_{$mode}_na = $&supply2"
+    echo "supply_cm1_{$phase}_{$mode}_na = $&csupply1"
+    echo "supply_cm2_{$phase}_{$mode}_na = $&csupply2"
 
     alter @vdm1p[acmag]=0.5
     alter @vdm1n[acmag]=0.5

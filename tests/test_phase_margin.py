@@ -95,3 +95,36 @@ def test_crossing_of_single_pole():
     assert crossing_frequency(FREQUENCY, 1e3 / (1 + s / (2 * math.pi * 100.0))) == pytest.approx(1e5, rel=0.01)
     with pytest.raises(MeasurementError):
         crossing_frequency(FREQUENCY, np.full(FREQUENCY.shape, 0.5 + 0j))
+
+
+# FORCED BOOST REACHING THE TAIL
+
+def write_log(folder, boosted, idle):
+    (folder / "run.log").write_text(f"supply_int1_p2_boost_na = {boosted}\nsupply_int1_p2_idle_na = {idle}\n")
+
+
+def test_boost_that_reached_the_tail(tmp_path):
+    from honedslew.stability import boost_reached
+    write_log(tmp_path, 420.0, 105.0)
+    assert boost_reached(tmp_path / "run.log", "int1_p2_boost", "int1_p2_idle") == pytest.approx(4.0)
+
+
+def test_boost_left_at_idle_is_refused(tmp_path):
+    from honedslew.stability import boost_reached
+    write_log(tmp_path, 110.0, 105.0)
+    with pytest.raises(MeasurementError, match="did not reach"):
+        boost_reached(tmp_path / "run.log", "int1_p2_boost", "int1_p2_idle")
+
+
+def test_boost_and_idle_swapped_is_refused(tmp_path):
+    from honedslew.stability import boost_reached
+    write_log(tmp_path, 105.0, 420.0)
+    with pytest.raises(MeasurementError):
+        boost_reached(tmp_path / "run.log", "int1_p2_boost", "int1_p2_idle")
+
+
+def test_missing_supply_line_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("supply_int1_p2_idle_na = 105\n")
+    assert main(["--folder", str(tmp_path), "--boosted", "int1_p2_boost=int1_p2_idle",
+                 "--figure", "pm=int1_p2_boost"]) == 1
+    assert "supply_int1_p2_boost_na" in capsys.readouterr().out

@@ -10,6 +10,14 @@ xc net vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mf=1
 xc net vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
 .ends wire_long
 
+* OTA CORE
+* The OTA and its switched-capacitor CMFB are drawn as two cells and joined here through vctrl and
+* vtrim, so that a bench can break the common-mode loop between them.
+.subckt ota_core vdd vss inp inn outp outn vcm ib p1 p1b p2 p2b
+xota vdd vss inp inn outp outn ib vctrl vtrim ota
+xcmfb vdd vss outp outn vcm vtrim vctrl p1 p1b p2 p2b cmfb
+.ends ota_core
+
 * MODULATOR CORE
 * Each block has its own supply pin so that a testbench can read the current of each one.
 .subckt honedslew_core vdd_bias vdd_ota1 vdd_ota2 vdd_int vdd_cmp vdd_clk vss

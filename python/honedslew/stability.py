@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .waveform import MeasurementError, read_columns
+from .waveform import MeasurementError, logged_value, read_columns
 
 
 def phase_margin(frequency, gain):
@@ -89,13 +89,39 @@ def case_margin(folder, case):
     return phase_margin(frequency, combined_loop(voltage_ratio, current_ratio))
 
 
+BOOST_RISE = 2.0          # least supply ratio that shows a forced boost reached the tail
+
+
+def boost_reached(log, boosted, idle, rise=BOOST_RISE):
+    """Supply ratio of a boosted case over its idle case, from the deck's supply_CASE_na lines.
+
+    A forced boost that lost its node runs at the idle tail and would read the idle margin as the boosted one.
+    """
+    boosted_na, idle_na = logged_value(log, f"supply_{boosted}_na"), logged_value(log, f"supply_{idle}_na")
+    if idle_na <= 0:
+        raise MeasurementError(f"case {idle}: supply current {idle_na:g} nA is not positive")
+    ratio = boosted_na / idle_na
+    if ratio < rise:
+        raise MeasurementError(f"case {boosted}: supply current {boosted_na:.4g} nA against {idle_na:.4g} nA idle, "
+                               f"so the forced boost did not reach the tail")
+    return ratio
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase margins of the integrator loops, worst of the cases")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--figure", action="append", required=True,
                         help="NAME=CASE1,CASE2,...: print NAME as the worst margin of the loops in CASE_v.dat and CASE_i.dat")
+    parser.add_argument("--boosted", action="append", default=[],
+                        help="BOOSTED=IDLE: refuse the run unless supply_BOOSTED_na in run.log is well above supply_IDLE_na")
     args = parser.parse_args(argv)
     try:
+        for request in args.boosted:
+            boosted, _, idle = request.partition("=")
+            if not boosted or not idle:
+                raise MeasurementError(f"--boosted {request!r}: give BOOSTED=IDLE")
+            ratio = boost_reached(os.path.join(args.folder, "run.log"), boosted, idle)
+            print(f"supply_ratio_{boosted} = {ratio:.4g}")
         for request in args.figure:
             name, _, cases = request.partition("=")
             margins = {case: case_margin(args.folder, case) for case in cases.split(",")}
