@@ -1,5 +1,7 @@
 honedslew OTA1 offset and idle current testbench, one mismatch draw
 
+.include ../design/spice/honedslew.sp
+
 .param tclk={1/32768}
 
 * SUPPLIES AND BIAS FROM A RAMP
@@ -25,9 +27,16 @@ efeedn inn 0 vol='v(vcm)+(v(outp)-v(outn))/2'
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.tran 20n {5u+20*tclk} 0 1u uic
-.meas tran offset_mv avg par('(v(inp)-v(inn))*1e3') from={5u+14*tclk} to={5u+20*tclk}
-.meas tran idle_current_na avg par('i(vota)*-1e9') from={5u+14*tclk} to={5u+20*tclk}
-.meas tran output_cm_mv avg par('((v(outp)+v(outn))/2-v(vcm))*1e3') from={5u+14*tclk} to={5u+20*tclk}
+* MEASUREMENT, CYCLES 74 TO 80
+* The output common mode rises from ground at about 1.3 mV/us, the rate that a steered quarter
+* of the sink gives into 1 pF, so it needs about 25 cycles to reach vcm, and longer in a draw
+* whose steered current is short. The drift over the window shows whether it has settled.
+.tran 20n {5u+80*tclk} 0 1u uic
+.meas tran offset_mv avg par('(v(inp)-v(inn))*1e3') from={5u+74*tclk} to={5u+80*tclk}
+.meas tran idle_current_na avg par('i(vota)*-1e9') from={5u+74*tclk} to={5u+80*tclk}
+.meas tran output_cm_mv avg par('((v(outp)+v(outn))/2-v(vcm))*1e3') from={5u+74*tclk} to={5u+80*tclk}
+.meas tran cm_first find par('(v(outp)+v(outn))/2') at={5u+74*tclk}
+.meas tran cm_last find par('(v(outp)+v(outn))/2') at={5u+80*tclk}
+.meas tran output_cm_drift_mv param='(cm_last-cm_first)*1e3'
 
 .end

@@ -6,15 +6,22 @@ Figures are from the schematic.
 
 ``ota1_mismatch.log``, ``ota1_mismatch.csv``, ``ota1_mismatch.txt``
   Written by ``make ota1-mismatch``: 30 fixed-seed mismatch draws of OTA1 at tt (``benches/ota1_mismatch.sp``),
-  each with the OTA in unity differential feedback around vcm and its switched-capacitor CMFB clocked for 20 cycles
-  from a supply ramp. The CSV has one row a draw and the text file the summary from ``python/honedslew/mismatch.py``.
+  each with the OTA in unity differential feedback around vcm and its switched-capacitor CMFB clocked for 80 cycles
+  from a supply ramp, measured over cycles 74 to 80. The CSV has one row a draw and the text file the summary from
+  ``python/honedslew/mismatch.py``. Schematic.
 
-  - Offset: sigma 1.79 mV, so 3 sigma is 5.38 mV, which misses its 4.8 mV share of the offset budget.
-    The largest draw is -4.13 mV.
-  - Idle supply current of OTA1: 93 to 112 nA in every draw, so no draw idles with its boost on.
-  - Output common mode after 20 cycles: 23 of the 30 draws sit more than 50 mV from vcm, the worst at -513 mV.
-    The two mismatch draws of the whole modulator stayed within 51 mV at every phase end, so the difference between
-    this bench and the integrator has still to be understood. It is listed in ``signoff/pending``.
+  - Offset: sigma 1.82 mV, so 3 sigma is 5.47 mV, which misses its 4.8 mV share of the offset budget.
+    The largest draw is -4.04 mV.
+  - Idle supply current of OTA1: 91 to 110 nA in every draw, so no draw idles with its boost on.
+  - Output common mode: every draw within 46.4 mV of vcm (draw 9 is the worst), with less than 5 uV of drift over
+    the window, so the CMFB range covers the mirror mismatch of all 30 draws.
+
+``ota1_mismatch_40_cycles.csv``
+  The same 30 draws measured over cycles 34 to 40, kept because it shows why the first version of this bench, which
+  stopped after 20 cycles, left 23 draws more than 50 mV from vcm. The outputs start at ground, and the common mode
+  rises at about 1.3 mV/us, the rate that a steered quarter of the sink gives into 1 pF. The nominal OTA reaches vcm
+  after about 25 cycles and read -188 mV at cycle 20. At cycle 40 four draws were still drifting, draw 9 by 85 mV
+  over six cycles at -207 mV. The bench had measured the start-up, not the CMFB range.
 
 ``runtime.txt``
   Written by ``make runtime``: CPU seconds of the modulator testbench at ff_hot, input 0, run by ngspice alone for

@@ -9,7 +9,7 @@ import sys
 from .waveform import MeasurementError
 
 OFFSET_SHARE_MV = 4.8       # 3 sigma
-FIGURES = ("offset_mv", "idle_current_na", "output_cm_mv")
+FIGURES = ("offset_mv", "idle_current_na", "output_cm_mv", "output_cm_drift_mv")
 
 
 def read_draw(log):
@@ -45,6 +45,7 @@ def summary(draws):
         "idle_current_max_na": max(idle),
         "draws_past_share": sum(abs(value) > OFFSET_SHARE_MV for value in offsets),
         "output_cm_worst_mv": max((draw["output_cm_mv"] for draw in draws), key=abs),
+        "output_cm_drift_worst_mv": max((draw["output_cm_drift_mv"] for draw in draws), key=abs),
     }
 
 
