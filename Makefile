@@ -7,14 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON := python3
 
-.PHONY: all schematics netlists modulator test pytest signoff ota1-mismatch runtime converged clean
+.PHONY: all netlists modulator test pytest signoff ota1-mismatch runtime converged clean
 
 all: netlists modulator
-
-# SCHEMATICS
-# The leaf schematics are written from the device tables in design/xschem/generate.
-schematics:
-	for script in $(filter-out %/sheet.py,$(wildcard design/xschem/generate/*.py)); do $(PYTHON) $$script || exit 1; done
 
 # NETLISTS
 # xschem exits 1 without a netlist where HOME has no .xschem, and many runs started in one
