@@ -67,13 +67,13 @@ iboost2 vdd xota2.xota.ya dc {boost*force2}
 * A second copy of both integrators, with the OTA and its CMFB placed apart.
 xcint1 vdd 0 inp inn csum1p csum1n cx1p cx1n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int1
-xcota1 vdd_cota1 0 csum1n csum1p cx1p cx1n ib1c cforward1 ctrim1 ota
+xcota1 vdd_cota1 0 csum1n csum1p cx1p cx1n ib1c cforward1 ctrim1 p1 ota
 vcm1 cforward1 creturn1 dc 0 ac 0
 icm1 0 cforward1 dc 0 ac 0
 xccmfb1 vdd 0 cx1p cx1n vcm ctrim1 creturn1 p1 p1b p2 p2b cmfb
 xcint2 vdd 0 cx1p cx1n csum2p csum2n cx2p cx2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xcota2 vdd_cota2 0 csum2n csum2p cx2p cx2n ib2c cforward2 ctrim2 ota
+xcota2 vdd_cota2 0 csum2n csum2p cx2p cx2n ib2c cforward2 ctrim2 p1 ota
 vcm2 cforward2 creturn2 dc 0 ac 0
 icm2 0 cforward2 dc 0 ac 0
 xccmfb2 vdd 0 cx2p cx2n vcm ctrim2 creturn2 p1 p1b p2 p2b cmfb

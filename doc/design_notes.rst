@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the first circuit was brought up at the typical corner, each with its cause and the fix. Figures
+Failures met while the circuit was brought up and closed at the corners, each with its cause and the fix. Figures
 are from the schematic.
 
 Circuits
@@ -14,6 +14,14 @@ Hold-phase margin of OTA1 against transfer-phase settling
   which misses the 1 mV limit). The extra load slows the linear part of the p2 transfer more than the boost can
   make up. We keep 1.0 pF. The margin stays open until the mirror poles of the core are moved up, which is a
   change to the OTA and not to its load.
+
+Boost held off in the hold phase
+  Load alone could not give OTA1 55 degrees in the p1 hold case with the boost held and still settle p2 within
+  1 mV. In p1 the only step OTA1 sees is the kick of Cs2, about 45 fC, which its quiescent tail settles in about
+  2 us. A minimum nfet on each boost diode node now shorts it to vss while p1 is high, so the boost acts in p2
+  alone. The hold case then runs at the quiescent tail, and the worst margin on the schematic rose from 49.3 to
+  57.7 degrees (ff_hot), with the settling error at 0.81 mV and the power at 0.429 uW (tt, input -0.5). The boost
+  current of the Cs2 kick is saved as well. See ``runs/attempts.rst``, attempt 4.
 
 Hold-phase margin of OTA2
   With CL2 = 0.3 pF the second integrator gave 36.5 degrees in the same case. CL2 = 0.6 pF gave 51.7 degrees and
@@ -36,6 +44,15 @@ Bias block power
   The reference and its two copies draw 12.5 nA, which is 22.5 nW at 1.8 V, over the 20 nW line of the power
   table. No sizing can meet that line, so we count the block at what it draws. The total is within the limit.
 
+Schematics drawn by topology
+  The leaf sheets were first written by table scripts as grids of devices joined by labels. They are now drawn by
+  hand, with vector instances for repeated units (XMT[4] to XMT[0] in the netlist). Before any circuit change, each
+  cell's new netlist was compared with the old one as a multiset of devices (model, ordered terminal nets and every
+  parameter), ignoring only instance names. All seven cells were equal: bias 3 devices, clkgen 23, ota 74, cmfb 20,
+  sc_int1 and sc_int2 28 each, comparator 17. The settling and stability figures at tt did not move (0.847 mV and
+  51.23 degrees). Note that xschem run with -q exits 10 without a message when its electrical check finds a net
+  with no driver or an unconnected pin, although it still writes a netlist, and the netlist rule stops on that code.
+
 Benches
 -------
 
@@ -57,6 +74,13 @@ DC path that carried the common-mode loop
 False operating point with the boost forced
   With current forced into the boost diode, the operating point converged on a solution with the CMFB bias above
   the supply. The stability testbench sets .nodeset on the output, summing and CMFB nodes.
+
+Offset testbench that measured the start-up
+  The OTA1 offset run left 23 of 30 draws more than 50 mV from vcm after 20 cycles, and the nominal OTA read
+  -188 mV. Its outputs start at ground and the common mode rises at about 1.3 mV/us, the rate that a steered
+  quarter of the sink gives into the 1 pF load, so the nominal OTA needs about 25 cycles and a draw with less steered
+  current needs more than 40. The bench now runs 80 cycles, measures over cycles 74 to 80 and prints the drift over
+  that window. Every draw then ends within 46.4 mV of vcm with under 5 uV of drift.
 
 Offset testbench latched at ground
   OTA1 in unity feedback through resistors let the input common mode follow the output, and the pair turned off

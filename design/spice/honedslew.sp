@@ -14,7 +14,7 @@ xc net vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
 * The OTA and its switched-capacitor CMFB are drawn as two cells and joined here through vctrl and
 * vtrim, so that a bench can break the common-mode loop between them.
 .subckt ota_core vdd vss inp inn outp outn vcm ib p1 p1b p2 p2b
-xota vdd vss inp inn outp outn ib vctrl vtrim ota
+xota vdd vss inp inn outp outn ib vctrl vtrim p1 ota
 xcmfb vdd vss outp outn vcm vtrim vctrl p1 p1b p2 p2b cmfb
 .ends ota_core
 

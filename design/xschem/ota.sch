@@ -13,6 +13,7 @@ C {devices/opin.sym} 300 -280 0 1 {name=p6 lab=outn}
 C {devices/iopin.sym} -260 -80 0 1 {name=p7 lab=ib}
 C {devices/ipin.sym} -1860 -600 0 0 {name=p8 lab=vctrl}
 C {devices/opin.sym} 440 280 0 0 {name=p9 lab=vtrim}
+C {devices/ipin.sym} -1860 -560 0 0 {name=p10 lab=p1}
 N -1860 -460 1860 -460 {}
 N -1980 40 1980 40 {}
 T {OTA CORE} -120 -560 0 0 0.4 0.4 {}
@@ -410,3 +411,17 @@ N 100 390 100 420 {}
 N 100 420 300 420 {}
 N 300 420 300 390 {}
 C {devices/lab_pin.sym} 100 420 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 200 0 0 {name=MGA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1420 200 0 0 {name=l200 lab=p1}
+C {devices/lab_pin.sym} -1380 170 0 1 {name=l201 lab=ya}
+C {devices/lab_pin.sym} -1380 200 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} -1380 230 0 1 {name=l203 lab=vss}
+T {boost gate
+shorts ya while p1 is high
+so the boost acts in p2 alone} -1520 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 1 {name=MGB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l204 lab=p1}
+C {devices/lab_pin.sym} 1380 170 0 0 {name=l205 lab=yb}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1380 230 0 0 {name=l207 lab=vss}
+T {boost gate} 1300 260 0 0 0.2 0.2 {}
