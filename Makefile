@@ -5,9 +5,11 @@ CONFIG := signoff/honedslew.toml
 CELLS := bias ota cmfb sc_int1 sc_int2 comparator clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/ota.gds build/layout/cmfb.gds
 PYTHON := python3
 
-.PHONY: all netlists modulator test pytest signoff ota1-mismatch runtime converged clean
+.PHONY: all netlists layout layout-png crossings modulator test pytest signoff ota1-mismatch runtime converged clean
 
 all: netlists modulator
 
@@ -23,8 +25,24 @@ build/xschem/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sym) $(wild
 	  -o $(CURDIR)/build/xschem $<
 	@test -s $@ || { echo "error: xschem wrote no $@"; exit 1; }
 
+# LAYOUT
+# Magic exits 0 after an error in a script named on its command line, so the script is sourced
+# inside a catch from standard input, and each GDS must be written afresh.
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: design/layout/ota_core.tcl
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	@echo 'if {[catch {source design/layout/ota_core.tcl} message]} {puts stderr "error: $$message"; exit 1}' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 || \
+	  { grep -h '^error' build/layout/magic.log; echo "error: Magic failed, see build/layout/magic.log"; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "error: Magic wrote no $$gds"; exit 1; }; done
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd out=doc/ota_core_layout.png
+
 # MAIN JOB
-modulator: netlists
+modulator: netlists layout
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
 
 # TESTS
@@ -34,16 +52,25 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration in signoff/, the locked limits files aside
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # RECORDED RUNS, OUTSIDE CI
-ota1-mismatch: netlists
+ota1-mismatch: netlists layout
 	@mkdir -p runs
 	signoff sim $(CONFIG) ota1_mismatch --corner tt --samples 30 -j 2 | tee runs/ota1_mismatch.log
 	PYTHONPATH=python $(PYTHON) -m honedslew.mismatch build/signoff/honedslew.sim.ota1_mismatch/spec/ota1_mismatch \
 	  --csv runs/ota1_mismatch.csv | tee runs/ota1_mismatch.txt
+
+# signoff sim exits 1 when a row is missed, which is a result here, so completion is read from its last line.
+crossings: netlists layout
+	@mkdir -p runs
+	signoff sim tools/crossings.toml settling stability noise modulator --samples 0 --at input_fs=0.5 -j 2 \
+	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high \
+	  --out build/crossings > runs/crossings.log 2>&1 || true
+	cat runs/crossings.log
+	grep -q '^Not a sign-off' runs/crossings.log
 
 runtime: netlists
 	@mkdir -p runs
