@@ -58,6 +58,11 @@ ectrl2 ctrl2_dc 0 vol='max(0,min(vdd,(v(x2p)+v(x2n))/2-v(vcm)+v(xota2.vtrim)))'
 lctrl1 ctrl1_dc xota1.vctrl 1e15
 lctrl2 ctrl2_dc xota2.vctrl 1e15
 
+* STARTING POINT
+* The extracted core at ff_hot finds no operating point from zero, as in the stability bench.
+.nodeset v(x1p)=0.9 v(x1n)=0.9 v(sum1p)=0.9 v(sum1n)=0.9 v(x2p)=0.9 v(x2n)=0.9 v(sum2p)=0.9 v(sum2n)=0.9
+.nodeset v(xota1.vtrim)=0.45 v(xota1.vctrl)=0.46 v(xota2.vtrim)=0.45 v(xota2.vctrl)=0.46
+
 .control
 op
 

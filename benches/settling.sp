@@ -7,12 +7,15 @@ honedslew first integrator settling testbench, largest step
 .param step_cycle=9
 .param long_cycles=7
 .param tstep={tfirst+step_cycle*tclk}
+.param trelease={tstep-0.75*tclk}
 .param tnormal={tstep+tclk-50n}
 .param tlong={tstep+long_cycles*tclk-50n}
 
 * INTEGRATOR RIG
 * q comes from the testbench, so that the step is the largest one: u = +1 against v = -1.
-.subckt settling_rig vdd vss inp inn vrefp vrefn vcm ibias clk q
+* A kit nfet across each Ci holds x1 at zero until p1 of the cycle before the step, because the
+* power-up leaves a differential charge on Ci that the forced decisions never remove.
+.subckt settling_rig vdd vss inp inn vrefp vrefn vcm ibias clk q reset
 xbias vdd vss ibias ib1 ib2 bias
 xclk vdd vss clk q p1 p1b p1d p1db p2 p2b p2d p2db selh selhb sell sellb bs clkgen
 xint1 vdd vss inp inn sum1p sum1n x1p x1n vrefp vrefn vcm
@@ -27,6 +30,8 @@ xw_x1p x1p vss wire_short
 xw_x1n x1n vss wire_short
 xw_sum1p sum1p vss wire_short
 xw_sum1n sum1n vss wire_short
+xresetp sum1p reset x1p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetn sum1n reset x1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends settling_rig
 
 * SUPPLY, BIAS AND REFERENCES
@@ -59,9 +64,12 @@ rclk_long clk_long_source clk_long 1k
 rq_normal q_source q_normal 1k
 rq_long q_long_source q_long 1k
 
+* INTEGRATOR RESET, RELEASED IN P1 OF THE CYCLE BEFORE THE STEP
+vreset reset 0 pwl(0 0 2u {vdd} {trelease} {vdd} {trelease+5n} 0)
+
 * NORMAL PHASE AND LONG PHASE
-xnormal vdd 0 inp inn vrefp vrefn vcm ibias_normal clk_normal q_normal settling_rig
-xlong vdd 0 inp inn vrefp vrefn vcm ibias_long clk_long q_long settling_rig
+xnormal vdd 0 inp inn vrefp vrefn vcm ibias_normal clk_normal q_normal reset settling_rig
+xlong vdd 0 inp inn vrefp vrefn vcm ibias_long clk_long q_long reset settling_rig
 
 .save v(xnormal.x1p) v(xnormal.x1n) v(xlong.x1p) v(xlong.x1n)
 .tran 20n {tlong+100n} 0 100n uic

@@ -23,6 +23,15 @@ Boost held off in the hold phase
   57.7 degrees (ff_hot), with the settling error at 0.81 mV and the power at 0.429 uW (tt, input -0.5). The boost
   current of the Cs2 kick is saved as well. See ``runs/attempts.rst``, attempt 4.
 
+Late boost in the extracted core
+  With the layout put back, the first integrator missed the settling row (1.63 mV at tt). The boost fired about
+  3.7 us into p2, against 1.5 us on the schematic, because xas, which drives the excess mirror, starts at the rail
+  and the sense tail must pull it through the mirror gates and about 25 fF of wiring. The excess mirror is now four
+  units of W 0.42 and L 0.5 in place of W 1 and L 1, which gives 0.67 mV at tt on the extracted core with no added
+  current. A stronger pull-off on ya made it worse, because it raises the current that the excess mirror must
+  overcome. The attempts are in ``runs/attempts.rst``. In the layout the short devices need a wider gap in their row,
+  and their row has no dummies, because a dummy of L 0.5 left metal1 notches in its gate tie.
+
 Hold-phase margin of OTA2
   With CL2 = 0.3 pF the second integrator gave 36.5 degrees in the same case. CL2 = 0.6 pF gave 51.7 degrees and
   1.0 pF gave 62.8 degrees, which we keep. Its settling error is shaped by the first integrator and is not a
@@ -55,6 +64,16 @@ Schematics drawn by topology
 
 Benches
 -------
+
+Settling step from a power-up residue
+  The settling testbench forces the decisions, so x1 never returns from whatever differential charge the power-up
+  leaves on Ci. With the extracted core that was +0.5 V, so the largest step ran from +0.17 to +0.77 V and ended near
+  the swing limit with the output common mode still 60 mV low. A kit nfet across each Ci in the testbench now holds
+  x1 at zero until p1 of the cycle before the step, so the step runs from -0.3 to +0.3 V as intended.
+
+Noise operating point of the extracted core
+  At ff_hot the noise testbench found no operating point on the extracted core after the excess mirror changed. It
+  now sets the same .nodeset values as the stability testbench.
 
 Transient run twice in batch mode
   With a .tran card and ``run`` in the control block, ngspice in batch mode ran the 288-cycle transient twice and

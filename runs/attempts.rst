@@ -54,3 +54,47 @@ The next attempts change the OTA itself. Each was run in a copy of the netlist w
 Attempt 4 meets the row on the schematic and is kept. The worst case is now the hold phase at the quiescent tail.
 With the boost forced, the p1 hold cases run at the idle supply current (102 nA at tt), because the gate shunts
 the forced current, and the p2 transfer cases, where the boost acts, give 64.6 degrees at tt and 61.9 at ff_hot.
+
+settling
+--------
+
+On the extracted core the settling row missed: 1.63 mV at tt and 1.26 mV at ss_cold (0.77 mV at ff_hot), against
+0.81 mV on the schematic. Read node by node, the boost fires about 3.7 us into p2 instead of about 1.5 us, because
+xas, the node that drives the excess mirror, starts at the rail and its sense tail (about 9 nA) must pull it down
+through the mirror gates and about 25 fF of wiring. The later the boost, the less time the overshoot that follows it
+has to decay. Each attempt was run on a copy of the extracted netlist with ``signoff sim`` (settling at tt, ss_cold
+and ff_hot), before the chosen one went into the sheet and the layout script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - error_mv (tt / ss_cold / ff_hot)
+   * - 1
+     - Pull-off on ya and yb at L 8 in place of L 15, about twice the current
+     - 2.33 / 1.55 / 1.58
+   * - 2
+     - Pull-off at L 4
+     - 3.58 / 2.18 / 3.05
+   * - 3
+     - A third sense-tail unit on each side (15 nA)
+     - 0.09 / 0.10 / 0.34
+   * - 4
+     - A sixth OTA tail unit (30 nA)
+     - 0.16 / 0.45 / 0.53
+   * - 5
+     - Excess mirror (MDA, MDOA, MDB, MDOB) at W 0.42, L 0.5 in place of W 1, L 1
+     - 0.64 / 0.62 / 0.05
+   * - 6
+     - The same at L 1
+     - 1.11 / 0.97 / not run
+   * - 7
+     - The same at L 0.8
+     - 0.98 / 0.87 / not run
+
+A stronger pull-off only raises the current that the excess mirror must overcome before the boost starts. Attempts 3
+and 4 cost supply current at every corner, so attempt 5 is kept: it costs nothing, because the excess mirror
+carries no current at idle. Drawn into the layout, it gives 0.67, 0.62 and 0.09 mV on the extracted core
+(``signoff sim`` of the settling bench at the three corners), and the first integrator's margin stays at 55.9
+degrees or more.

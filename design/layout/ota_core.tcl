@@ -325,10 +325,10 @@ dev MR3 nfet_01v8 0.42 15 1 vtrim vtrim vss
 # boost path
 dev MKA nfet_01v8 0.42 8 1 pa ib vss
 dev MKB nfet_01v8 0.42 8 1 pb ib vss
-dev MDA pfet_01v8 1 1 1 xas xas vdd
-dev MDOA pfet_01v8 1 1 1 ya xas vdd
-dev MDB pfet_01v8 1 1 1 xbs xbs vdd
-dev MDOB pfet_01v8 1 1 1 yb xbs vdd
+dev MDA pfet_01v8 0.42 0.5 1 xas xas vdd
+dev MDOA pfet_01v8 0.42 0.5 1 ya xas vdd
+dev MDB pfet_01v8 0.42 0.5 1 xbs xbs vdd
+dev MDOB pfet_01v8 0.42 0.5 1 yb xbs vdd
 dev MBDA nfet_01v8 0.6 0.25 1 ya ya vss
 dev MBOA nfet_01v8 0.6 0.25 1 tail ya vss
 dev MBDB nfet_01v8 0.6 0.25 1 yb yb vss
@@ -368,7 +368,11 @@ row smalla up -35 s7 g6 {MOFFA MKA MR0}
 row smallb up 38 s7 g6 {MR3 MKB MOFFB}
 next
 channel s7 {tail vss pa pb r1 ya yb vtrim xas xbs vdd}
-row boostp down 0 s7 g8 {- MDOA MDOA MDA MDOA MDOB MDB MDOB MDOB -}
+# The short excess-mirror devices need a wider gap, or their drain risers come too close. They
+# set only the boost strength, so the row has no dummies.
+set gap 1.1
+row boostp down 0 s7 g8 {MDOA MDOA MDA MDOA MDOB MDB MDOB MDOB}
+set gap 0.6
 row sensep down 36 s7 g8 {- MPAM MPA MR1 MR2 MPB MPBM -}
 next
 channel g8 {xas pa r1 pb xbs}

@@ -213,11 +213,12 @@ N -1800 -370 -1800 -330 {}
 N -1800 -330 -1800 -250 {}
 N -1800 -250 -1800 -190 {}
 C {devices/lab_wire.sym} -1800 -290 0 0 {name=l52 lab=pa}
-C {sky130_fd_pr/pfet_01v8.sym} -1460 -400 0 1 {name=MDA L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1460 -400 0 1 {name=MDA L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1480 -400 0 0 {name=l53 lab=vdd}
-T {takes the
-excess only} -1560 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1340 -400 0 0 {name=MDOA[2:0] L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {takes the excess only
+small, xas falls from the rail
+at the start of each boost} -1600 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1340 -400 0 0 {name=MDOA[2:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1320 -400 0 1 {name=l54 lab=vdd}
 T {excess x 3} -1310 -360 0 0 0.2 0.2 {}
 N -1480 -430 -1480 -460 {}
@@ -303,11 +304,11 @@ N 1800 -370 1800 -330 {}
 N 1800 -330 1800 -250 {}
 N 1800 -250 1800 -190 {}
 C {devices/lab_wire.sym} 1800 -290 0 1 {name=l73 lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -400 0 0 {name=MDB L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -400 0 0 {name=MDB L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -400 0 1 {name=l74 lab=vdd}
-T {takes the
-excess only} 1500 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -400 0 1 {name=MDOB[2:0] L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {takes the excess only
+small, xbs falls from the rail} 1500 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -400 0 1 {name=MDOB[2:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l75 lab=vdd}
 T {excess x 3} 1230 -360 0 0 0.2 0.2 {}
 N 1480 -430 1480 -460 {}
