@@ -32,6 +32,17 @@ Late boost in the extracted core
   overcome. The attempts are in ``runs/attempts.rst``. In the layout the short devices need a wider gap in their row,
   and their row has no dummies, because a dummy of L 0.5 left metal1 notches in its gate tie.
 
+Common-mode offset of the extracted core
+  On the extracted core the start-up row missed at ff_hot (53.6 mV at cycle 32 against 50 mV) and read 30 to 36 mV
+  at tt, against 5 mV on the schematic. The error did not decay after cycle 24, so it was a static offset and not a
+  slow start. The layout draws the NMOS cross mirror as two fingers a device (the diode as 2 by 2 um, the fixed sink
+  as 2 by 1.83 um), and the narrow-width effect of these models moves the diode-to-sink ratio that had been trimmed
+  on the unsplit devices. The CMFB is proportional, so the ratio error stays as an offset. A sweep of the sink
+  finger on a copy of the extracted netlist with the OTA1 offset testbench moved its output common mode by about
+  12 mV for each 0.03 um, and 1.77 um brought it back to the schematic's balance. The sheet now draws the diode,
+  fixed sink and steered sink as two-finger vectors as the layout does, with the sink finger at 1.77 um, and the
+  start-up error is 4.5 to 7 mV at tt and 24.5 to 27 mV at ff_hot on the extracted core.
+
 Hold-phase margin of OTA2
   With CL2 = 0.3 pF the second integrator gave 36.5 degrees in the same case. CL2 = 0.6 pF gave 51.7 degrees and
   1.0 pF gave 62.8 degrees, which we keep. Its settling error is shaped by the first integrator and is not a

@@ -289,10 +289,10 @@ dev MPOB pfet_01v8 3.5 4 1 outn db vdd
 dev MPXB pfet_01v8 3.5 4 1 xb db vdd
 # cross mirrors and CMFB sinks, two fingers each
 dev MNXA nfet_01v8 2 7 1 ka xa vss
-dev MNMA nfet_01v8 1.825 7 1 ma xa vss
+dev MNMA nfet_01v8 1.77 7 1 ma xa vss
 dev MNSA nfet_01v8 0.5 7 1 sa xa vss
 dev MNXB nfet_01v8 2 7 1 kb xb vss
-dev MNMB nfet_01v8 1.825 7 1 mb xb vss
+dev MNMB nfet_01v8 1.77 7 1 mb xb vss
 dev MNSB nfet_01v8 0.5 7 1 sb xb vss
 # cascodes and CMFB steering
 dev MXCA nfet_01v8_lvt 5 0.5 4 xa vtrim ka

@@ -64,11 +64,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -160 0 0 {name=MCB L=0.5 W=20 nf=1 mult=
 C {devices/lab_pin.sym} -360 -160 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -400 -160 0 0 {name=l11 lab=vtrim}
 T {cascode, 0.2 V under it} -350 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB L=7 W=3.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=7 W=1.77 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -40 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} -400 -40 0 0 {name=l13 lab=xb}
-T {fixed 7/8 of sink
-W trimmed for balance} -420 60 0 0 0.2 0.2 {}
+T {fixed 7/8 of sink, two fingers as drawn
+W trimmed for balance on the extracted core} -420 60 0 0 0.2 0.2 {}
 N -360 -370 -360 -280 {}
 N -360 -280 -360 -190 {}
 N -360 -280 -300 -280 {}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} -560 -160 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -600 -160 0 0 {name=l16 lab=vctrl}
 T {cmfb steering
 lvt for headroom} -550 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB L=7 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=7 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -40 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -600 -40 0 0 {name=l18 lab=xb}
 T {steered 1/4
@@ -102,7 +102,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 -160 0 0 {name=MXCA L=0.5 W=20 nf=1 mult
 C {devices/lab_pin.sym} -940 -160 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} -980 -160 0 0 {name=l23 lab=vtrim}
 T {matches sink vds} -1050 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -920 -40 0 1 {name=MNXA L=7 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -920 -40 0 1 {name=MNXA[1:0] L=7 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -940 -40 0 0 {name=l24 lab=vss}
 T {28 um2
 diode through cascode} -1000 60 0 0 0.2 0.2 {}
@@ -144,11 +144,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=MCA L=0.5 W=20 nf=1 mult=1
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 400 -160 0 1 {name=l34 lab=vtrim}
 T {cascode, 0.2 V under it} 240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA L=7 W=3.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=7 W=1.77 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -40 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 -40 0 1 {name=l36 lab=xa}
-T {fixed 7/8 of sink
-W trimmed for balance} 300 60 0 0 0.2 0.2 {}
+T {fixed 7/8 of sink, two fingers as drawn
+W trimmed for balance on the extracted core} 300 60 0 0 0.2 0.2 {}
 N 360 -370 360 -280 {}
 N 360 -280 360 -190 {}
 N 360 -280 300 -280 {}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 560 -160 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 600 -160 0 1 {name=l39 lab=vctrl}
 T {cmfb steering
 lvt for headroom} 470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA L=7 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=7 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 600 -40 0 1 {name=l41 lab=xa}
 T {steered 1/4
@@ -182,7 +182,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -160 0 1 {name=MXCB L=0.5 W=20 nf=1 mult=
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 980 -160 0 1 {name=l46 lab=vtrim}
 T {matches sink vds} 950 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -40 0 0 {name=MNXB L=7 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -40 0 0 {name=MNXB[1:0] L=7 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -40 0 1 {name=l47 lab=vss}
 T {28 um2
 diode through cascode} 860 60 0 0 0.2 0.2 {}
