@@ -72,11 +72,11 @@ crossings: netlists layout
 	cat runs/crossings.log
 	grep -q '^Not a sign-off' runs/crossings.log
 
-runtime: netlists
+runtime: netlists layout
 	@mkdir -p runs
 	tools/runtime.sh | tee runs/runtime.txt
 
-converged: netlists
+converged: netlists layout
 	@mkdir -p runs
 	tools/converged.sh | tee runs/converged.txt
 

@@ -30,6 +30,13 @@ rinn inn_source inn 10k
 vclk_source clk_source 0 pulse(0 {vdd} {tfirst} 5n 5n {tclk/2-5n} {tclk})
 rclk clk_source clk 1k
 
+* TIME POINTS AT THE CLOCK CORNERS
+* ngspice drops a corner of the long periodic clock now and then (the end of the rising edge of cycle 64 in
+* every run of this bench), and one time step of 5 to 18 ns then covers the clock edge and the decision.
+* This unconnected source sets the same four corners from another start, so that every edge begins with
+* short steps.
+vcorners corners 0 pulse(0 1 {tfirst+5n} {tclk/2-5n} {tclk/2-5n} 5n {tclk})
+
 * DEVICE UNDER TEST, ONE SUPPLY NET
 xdut vdd vdd vdd vdd vdd vdd 0 inp inn vrefp vrefn vcm ibias clk bs honedslew_core
 .probe I(xdut,1) I(xdut,2) I(xdut,3) I(xdut,4) I(xdut,5) I(xdut,6)
@@ -60,7 +67,7 @@ xload clk bs 0 0 vdd vdd bs_registered sky130_fd_sc_hd__dfxtp_1
 
 .control
 * The stop time is tend + 1 us written out, because control commands do not read .param.
-* quit at the end keeps batch mode from measuring a second time.
+* rusage prints the run's own CPU time, and quit at the end keeps batch mode from measuring a second time.
 tran 20n 8795.0625u 0 1u uic
 let clk = v(clk)
 let bs = v(bs)
@@ -73,6 +80,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata modulator.dat clk bs x1p x1n x2p x2n vcm
+rusage time accept rejected traniter
 quit
 .endc
 

@@ -2,14 +2,15 @@ import numpy as np
 import pytest
 
 from honedslew.modulator import (FULL_SCALE, START_CYCLES, WINDOW_CYCLES, bitstream_mean, common_mode_error_mv, decision_errors,
-                                 figures, logic_level, main, mean_error, window_offset_mv)
+                                 decision_margins, decision_threshold, figures, ideal_loop, logic_level, main, mean_error,
+                                 read_decisions, state_range, window_offset_mv)
 from honedslew.waveform import MeasurementError, read_wrdata, rising_edges
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
-def ideal_loop(input_fs, offset_fs, cycles, x1=0.1, x2=-0.05):
-    """Second-order Boser-Wooley loop with integrator gains of 0.5 and delaying integrators."""
+def offset_loop(input_fs, offset_fs, cycles, x1=0.1, x2=-0.05):
+    """Second-order Boser-Wooley loop with an input offset, returning x1 after the last cycle too."""
     bits, states = [], []
     for _ in range(cycles):
         states.append(x1)
@@ -41,7 +42,7 @@ def test_mean_rejects_non_bits():
 @pytest.mark.parametrize("input_fs", [-0.5, 0.0, 0.5])
 @pytest.mark.parametrize("offset_mv", [3.0, -3.0])
 def test_offset_recovers_known_offset(input_fs, offset_mv):
-    bits, x1 = ideal_loop(input_fs, offset_mv / 1e3 / FULL_SCALE, START_CYCLES + WINDOW_CYCLES)
+    bits, x1 = offset_loop(input_fs, offset_mv / 1e3 / FULL_SCALE, START_CYCLES + WINDOW_CYCLES)
     window = bits[START_CYCLES:]
     start, end = x1[START_CYCLES] * FULL_SCALE, x1[-1] * FULL_SCALE
     assert window_offset_mv(window, start, end, input_fs) == pytest.approx(offset_mv, abs=1e-6)
@@ -49,7 +50,7 @@ def test_offset_recovers_known_offset(input_fs, offset_mv):
 
 def test_offset_window_term_matters():
     # A case whose window term is large, so a factor of 2 or a swapped sign in it would show
-    bits, x1 = ideal_loop(0.0, 0.004 / FULL_SCALE, START_CYCLES + WINDOW_CYCLES, x1=0.6)
+    bits, x1 = offset_loop(0.0, 0.004 / FULL_SCALE, START_CYCLES + WINDOW_CYCLES, x1=0.6)
     window = bits[START_CYCLES:]
     start, end = x1[START_CYCLES] * FULL_SCALE, x1[-1] * FULL_SCALE
     term_mv = 1e3 * 2 * (end - start) / WINDOW_CYCLES
@@ -69,9 +70,140 @@ def test_decision_errors_count_only_clear_cases():
     assert decision_errors(np.array([1, 0, 1, 0, 0, 0]), x2) == 1
 
 
+def test_decision_errors_follow_the_threshold():
+    x2 = np.array([-0.03, -0.011, -0.004, 0.02])
+    bits = np.array([0, 1, 1, 1])
+    assert decision_errors(bits, x2) == 1
+    assert decision_errors(bits, x2, threshold=-0.02) == 0
+    assert decision_errors(bits, x2, threshold=0.02) == 2
+
+
 def test_decision_errors_need_matching_lengths():
     with pytest.raises(MeasurementError):
         decision_errors(np.array([1, 0]), np.array([0.1]))
+    with pytest.raises(MeasurementError):
+        decision_errors(np.array([1, 2]), np.array([0.1, -0.1]))
+
+
+# DECISION THRESHOLD
+
+def test_threshold_is_the_middle_of_the_gap():
+    x2 = np.array([0.02, -0.03, 0.004, -0.01])
+    assert decision_threshold(np.array([1, 0, 1, 0]), x2) == pytest.approx(-0.003)
+
+
+def test_threshold_leaves_the_fewest_wrong():
+    # One wrong decision far out must not move the threshold off the gap between the clean sides
+    x2 = np.array([-0.2, -0.1, -0.05, -0.02, 0.01, 0.04, 0.3])
+    bits = np.array([0, 0, 0, 0, 1, 1, 0])
+    threshold = decision_threshold(bits, x2)
+    assert threshold == pytest.approx(-0.005)
+    margins = decision_margins(bits, x2, threshold)
+    assert margins.min() == pytest.approx(-0.305)
+    assert decision_errors(bits, x2, threshold) == 1
+    assert decision_threshold(bits[::-1], x2[::-1]) == pytest.approx(threshold)
+
+
+def test_threshold_takes_the_widest_of_equal_gaps():
+    # The gaps -30 to -14 mV and -10 to 4 mV each leave one decision wrong, and the first is wider
+    x2 = np.array([-0.03, -0.014, -0.010, 0.004, 0.03])
+    bits = np.array([0, 1, 0, 1, 1])
+    assert decision_threshold(bits, x2) == pytest.approx(-0.022)
+    # Mirrored, the wider gap comes last in x2 order
+    assert decision_threshold(1 - bits, -x2) == pytest.approx(0.022)
+
+
+# RECORDED DECISIONS
+
+def test_recorded_flips_are_counted():
+    # A first-circuit run at tt, input -0.5, default tolerance. Reading each record node by node, the
+    # latch decided 1 in window cycles 27, 32 and 65 with x2 at -58, -356 and -265 mV.
+    _, x2, bits = read_decisions(CASES / "decisions_three_flips.csv")
+    assert bits.size == WINDOW_CYCLES
+    threshold = decision_threshold(bits, x2)
+    assert abs(threshold) < 5e-3
+    margins = decision_margins(bits, x2, threshold)
+    assert list(np.flatnonzero(margins < -5e-3)) == [27, 32, 65]
+    assert decision_errors(bits, x2, threshold) == 3
+    assert margins.min() == pytest.approx(-0.3555 - threshold, abs=1e-4)
+
+
+@pytest.mark.parametrize("shift", [0.012, -0.012])
+def test_shifted_threshold_gives_no_errors(shift):
+    _, x2, bits = read_decisions(CASES / "decisions_clean.csv")
+    threshold = decision_threshold(bits, x2)
+    assert decision_errors(bits, x2, threshold) == 0
+    # A comparator offset moves every decision with it, so the threshold follows and nothing is counted
+    assert decision_threshold(bits, x2 + shift) == pytest.approx(threshold + shift, abs=1e-9)
+    assert decision_errors(bits, x2 + shift, threshold + shift) == 0
+    assert decision_errors(bits, x2 + shift) > 0
+
+
+def test_scattered_flips_are_counted():
+    _, x2, bits = read_decisions(CASES / "decisions_clean.csv")
+    threshold = decision_threshold(bits, x2)
+    distance = np.abs(x2 - threshold)
+    flipped = np.array([3, 64, 126, 196, 248])
+    near = np.array([5])
+    assert distance[flipped].min() > 0.02 and distance[near].max() < 0.005
+    changed = bits.copy()
+    changed[flipped] ^= 1
+    changed[near] ^= 1
+    assert decision_threshold(changed, x2) == pytest.approx(threshold, abs=0.005)
+    assert decision_errors(changed, x2, decision_threshold(changed, x2)) == 5
+    worst = distance[flipped].max()
+    for order in (slice(None), slice(None, None, -1)):
+        margins = decision_margins(changed[order], x2[order], threshold)
+        assert margins.min() == pytest.approx(-worst)
+
+
+def test_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="unreadable"):
+        read_decisions(CASES / "decisions_garbled.csv")
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_decisions(tmp_path / "absent.csv")
+    header = tmp_path / "header.csv"
+    header.write_text("time_s,x2,bit\n0,0.1,1\n")
+    with pytest.raises(MeasurementError, match="header"):
+        read_decisions(header)
+    bits = tmp_path / "bits.csv"
+    bits.write_text("time_s,x2_v,bit\n0,0.1,1\n1e-6,-0.1,2\n")
+    with pytest.raises(MeasurementError, match="bit"):
+        read_decisions(bits)
+
+
+def test_threshold_needs_both_decisions():
+    with pytest.raises(MeasurementError, match="no threshold"):
+        decision_threshold(np.ones(8, dtype=int), np.linspace(-0.1, 0.1, 8))
+    with pytest.raises(MeasurementError):
+        decision_threshold(np.array([1, 0]), np.array([0.1, np.nan]))
+
+
+# IDEAL LOOP
+
+def test_ideal_loop_first_cycles():
+    bits, x1, x2 = ideal_loop(0.0, 4)
+    assert list(bits) == [1, 0, 0, 1]
+    assert list(x1) == [0.0, -0.5, 0.0, 0.5]
+    assert list(x2) == [0.0, -0.5, -0.25, 0.25]
+    bits, x1, x2 = ideal_loop(0.5, 3)
+    assert list(x1) == [0.0, -0.25, 0.5]
+    assert list(x2) == [0.0, -0.5, -0.125]
+
+
+@pytest.mark.parametrize("input_fs, x1_range, x2_range", [(-0.5, (-1.0, 0.0), (-0.5, 0.25)), (0.0, (-0.5, 0.5), (-0.5, 0.25))])
+def test_ideal_loop_states_in_window(input_fs, x1_range, x2_range):
+    bits, x1, x2 = ideal_loop(input_fs, START_CYCLES + WINDOW_CYCLES)
+    window = slice(START_CYCLES, START_CYCLES + WINDOW_CYCLES)
+    assert bitstream_mean(bits[window]) == pytest.approx(input_fs, abs=2 / WINDOW_CYCLES)
+    assert state_range(x1[window]) == pytest.approx(x1_range)
+    assert state_range(x2[window]) == pytest.approx(x2_range)
+
+
+def test_state_range_needs_states():
+    assert state_range([0.2, -0.3, 0.1]) == (-0.3, 0.2)
+    with pytest.raises(MeasurementError):
+        state_range([])
 
 
 def test_logic_level_rejects_mid_rail():
@@ -88,7 +220,7 @@ def square_clock(time, period, first_rising, supply, edge=5e-9):
     return level
 
 
-def synthetic_record(pattern, supply=1.8, period=30.5e-6, first=5e-6):
+def synthetic_record(pattern, supply=1.8, period=30.5e-6, first=5e-6, x2_levels=None):
     cycles = len(pattern)
     # Points at every edge and in the middle of each half period
     marks = first + period * np.arange(-1, cycles + 1)
@@ -99,8 +231,12 @@ def synthetic_record(pattern, supply=1.8, period=30.5e-6, first=5e-6):
     in_p2 = np.mod(time - first, period) >= period / 2
     # bs is high only during p2 of the cycles whose pattern is 1, so sampling in p1 would read all zeros
     bs = np.where((index >= 0) & (index < cycles) & in_p2, np.take(pattern, np.clip(index, 0, cycles - 1)), 0) * supply
+    # x2 holds, through the cycle before, the level that each decision sees
+    if x2_levels is None:
+        x2_levels = np.where(np.asarray(pattern) == 1, 0.02, -0.02)
+    x2 = np.take(x2_levels, np.clip(index + 1, 0, cycles - 1))
     flat = np.full_like(time, 0.9)
-    return {"time": time, "clk": clk, "bs": bs, "x1p": flat + 0.01, "x1n": flat - 0.01, "x2p": flat + 0.02, "x2n": flat,
+    return {"time": time, "clk": clk, "bs": bs, "x1p": flat + 0.01, "x1n": flat - 0.01, "x2p": flat + 0.01 + x2 / 2, "x2n": flat + 0.01 - x2 / 2,
             "vcm": flat}
 
 
@@ -112,8 +248,27 @@ def test_figures_sample_bits_in_p2():
     assert values["bitstream_mean"] == pytest.approx(expected)
     assert values["startup_cm_error_mv"] == pytest.approx(10.0)
     assert values["clock_period_us"] == pytest.approx(30.5, rel=1e-6)
-    # x2 is held at +20 mV, so every decision of 0 in the window goes against it
-    assert values["decision_errors"] == int(np.sum(pattern[START_CYCLES:START_CYCLES + WINDOW_CYCLES] == 0))
+    assert values["decision_errors"] == 0
+    assert values["decision_threshold_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["decision_margin_mv"] == pytest.approx(20.0)
+
+
+def test_figures_count_decisions_against_x2():
+    rng = np.random.default_rng(11)
+    pattern = rng.integers(0, 2, START_CYCLES + WINDOW_CYCLES + 2)
+    # A comparator offset of 12 mV, x2 from 3 to 200 mV beyond it, and three decisions taken against it
+    distance = rng.uniform(0.003, 0.2, pattern.size)
+    levels = 0.012 + np.where(pattern == 1, distance, -distance)
+    against = START_CYCLES + np.array([5, 80, 200])
+    levels[against] = 0.012 + np.where(pattern[against] == 1, -1, 1) * np.array([0.004, 0.05, 0.3])
+    values, _ = figures(synthetic_record(pattern, x2_levels=levels), 0.0, 1.8)
+    assert 10.0 < values["decision_threshold_mv"] < 14.0
+    assert values["decision_errors"] == 2
+    assert values["decision_margin_mv"] == pytest.approx(-300.0, abs=2.0)
+    window_levels = levels[START_CYCLES:START_CYCLES + WINDOW_CYCLES + 1]
+    assert values["x2_min_fs"] == pytest.approx(window_levels.min() / FULL_SCALE)
+    assert values["x2_max_fs"] == pytest.approx(window_levels.max() / FULL_SCALE)
+    assert values["x1_min_fs"] == values["x1_max_fs"] == pytest.approx(0.02 / FULL_SCALE)
 
 
 def test_figures_need_the_whole_window():
@@ -146,3 +301,10 @@ def test_reader_rejects_missing_file(tmp_path):
 def test_main_fails_on_missing_input(tmp_path, capsys):
     assert main(["--data", str(tmp_path / "absent.dat"), "--input-fs", "0", "--vdd", "1.8"]) == 1
     assert "error:" in capsys.readouterr().out
+
+
+def test_main_prints_ideal_ranges(capsys):
+    assert main(["--ideal", "-0.5"]) == 0
+    printed = capsys.readouterr().out
+    assert "ideal_x1_min_fs = -1\n" in printed
+    assert "ideal_x2_max_fs = 0.25\n" in printed

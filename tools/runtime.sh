@@ -1,29 +1,49 @@
 #!/usr/bin/env bash
-# CPU time of the modulator testbench at ff_hot, input 0: the deck that signoff writes, run by
-# ngspice alone for 288 cycles and for 32 cycles (only the stop time changed).
+# CPU time of every 288-cycle modulator run: three corners and both mismatch draws, at the three inputs,
+# taken from ngspice's own figure in each run's log.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-folder=build/signoff/honedslew.sim.modulator/spec/modulator/ff_hot_input_fs_0.0
-rm -rf "$folder"
-# signoff sim exits 1 when a row is missed at this corner, which does not matter here
-signoff sim signoff/honedslew.toml modulator --corner ff_hot --samples 0 --at input_fs=0.0 || true
-[ -s "$folder/modulator.dat" ] || { echo "error: the ff_hot modulator run left no data in $folder"; exit 1; }
+out=build/runtime
+rm -rf "$out"
+mkdir -p "$out"
 
-work=build/runtime
-rm -rf "$work"; mkdir -p "$work"
-cp "$folder/cells.spice" "$work/"
-grep -q '^tran 20n 8795.0625u ' "$folder/run.sp" || { echo "error: the deck's tran line was not found"; exit 1; }
-cp "$folder/run.sp" "$work/whole.sp"
-sed -e 's/^tran 20n 8795.0625u /tran 20n 982.5625u /' -e '/^\.meas/d' "$folder/run.sp" > "$work/short.sp"
-export SPICE_USERINIT_DIR=$PWD/build/signoff/honedslew.sim.modulator/spice
+# RUNS, TWO AT A TIME
+# signoff sim exits 1 when a row is missed, which does not matter here; a run that left no figure fails below.
+# The tt call runs the nominal rows and both mismatch draws.
+signoff sim signoff/honedslew.toml modulator --corner tt --samples 2 -j 2 --out "$out/tt" > "$out/tt.log" 2>&1 || true
+for corner in ss_cold ff_hot; do
+  signoff sim signoff/honedslew.toml modulator --corner "$corner" --samples 0 -j 2 --out "$out/$corner" > "$out/$corner.log" 2>&1 || true
+done
 
-TIMEFORMAT=%U
-cd "$work"
-whole=$( { time ngspice -b whole.sp > whole.log 2>&1; } 2>&1 )
-short=$( { time ngspice -b short.sp > short.log 2>&1; } 2>&1 )
-grep -q 'No. of Data Rows' whole.log && grep -q 'No. of Data Rows' short.log || { echo "error: a timing run did not finish"; exit 1; }
+# TABLE
+figure() { grep -E "^$1 *= " "$2" | tail -1 | sed -E 's/.*= *//'; }
+printf '%-40s %8s %9s %9s %10s %10s %9s %9s %9s\n' run cpu_s accepted rejected iterations power_uw cmp_na errors margin_mv
+total=0
+count=0
+for folder in "$out"/*/spec/modulator/*/; do
+  run=$(basename "$folder")
+  log="$folder/run.log"
+  post="$folder/post.log"
+  cpu=$(grep -E '^Total analysis time \(seconds\) = ' "$log" 2>/dev/null | tail -1 | sed -E 's/.*= *//') || true
+  [ -n "$cpu" ] || { echo "error: $folder has no CPU time in run.log; the run did not finish"; exit 1; }
+  accepted=$(grep -E '^Accepted timepoints = ' "$log" | tail -1 | sed -E 's/.*= *//')
+  rejected=$(grep -E '^Rejected timepoints = ' "$log" | tail -1 | sed -E 's/.*= *//')
+  iterations=$(grep -E '^Transient iterations = ' "$log" | tail -1 | sed -E 's/.*= *//')
+  power=$(figure power_uw "$log")
+  current=$(figure current_cmp_na "$log")
+  errors=$(figure decision_errors "$post")
+  margin=$(figure decision_margin_mv "$post")
+  [ -n "$power" ] && [ -n "$errors" ] && [ -n "$margin" ] || { echo "error: $folder lacks a figure of its run or post"; exit 1; }
+  printf '%-40s %8.1f %9s %9s %10s %10.4f %9.3f %9s %9.3f\n' "$run" "$cpu" "$accepted" "$rejected" "$iterations" "$power" "$current" "$errors" "$margin"
+  total=$(python3 -c "print($total + $cpu)")
+  count=$((count + 1))
+done
+[ "$count" -eq 15 ] || { echo "error: $count modulator runs found, 15 expected (9 at the corners, 6 in the draws)"; exit 1; }
+echo "runs = $count"
+echo "cpu_total_s = $total"
 
-echo "cpu_288_cycles_s = $whole"
-echo "cpu_32_cycles_s = $short"
-echo "cpu_32_cycles_times_9_s = $(python3 -c "print(round(9 * $short, 1))")"
+# ROWS AS SIGNOFF JUDGED THEM
+for log in "$out"/tt.log "$out"/ss_cold.log "$out"/ff_hot.log; do
+  grep -E '^row ' "$log" || true
+done

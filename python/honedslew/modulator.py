@@ -1,4 +1,4 @@
-"""Figures of the whole-modulator bench: bitstream mean, offset and integrator common mode."""
+"""Figures of the whole-modulator bench: bitstream mean, offset, decisions, integrator states and common mode."""
 
 import argparse
 import os
@@ -12,7 +12,7 @@ FULL_SCALE = 0.6           # V, differential peak
 START_CYCLES = 32
 WINDOW_CYCLES = 256
 BEFORE_EDGE = 50e-9        # s, sample ahead of the clock edge, inside the non-overlap margin
-DECISION_MARGIN = 5e-3     # V, x2 beyond which a decision against its sign is an error
+DECISION_MARGIN = 5e-3     # V, distance from the threshold beyond which a decision against x2 is an error
 COLUMNS = ("clk", "bs", "x1p", "x1n", "x2p", "x2n", "vcm")
 
 
@@ -45,13 +45,91 @@ def common_mode_error_mv(positive, negative, reference):
     return 1e3 * np.abs((np.asarray(positive) + np.asarray(negative)) / 2 - np.asarray(reference))
 
 
-def decision_errors(bits, x2, margin=DECISION_MARGIN):
-    """Cycles whose decision (1 for x2 > 0) goes against the sign of x2 by more than margin."""
+def _decisions(bits, x2):
     bits, x2 = np.asarray(bits), np.asarray(x2, dtype=float)
-    if bits.shape != x2.shape:
+    if bits.ndim != 1 or bits.shape != x2.shape:
         raise MeasurementError("one decision is needed for each sample of x2")
-    against = np.where(x2 > 0, bits == 0, bits == 1)
-    return int(np.sum(against & (np.abs(x2) > margin)))
+    if bits.size == 0:
+        raise MeasurementError("no decisions to judge")
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasurementError("a decision other than 0 or 1")
+    if not np.all(np.isfinite(x2)):
+        raise MeasurementError("x2 holds nan or inf")
+    return bits.astype(int), x2
+
+
+def decision_threshold(bits, x2):
+    """The x2 level that best separates the decisions, 1 above it and 0 below.
+
+    It leaves the fewest decisions on their wrong side. Where several gaps between sorted x2 samples do
+    equally well, the widest is taken, and the threshold is its middle.
+    """
+    bits, x2 = _decisions(bits, x2)
+    if bits.min() == bits.max():
+        raise MeasurementError(f"all {bits.size} decisions are {bits[0]}, so no threshold separates them")
+    order = np.argsort(x2, kind="stable")
+    level, ordered = x2[order], bits[order]
+    # Decisions left on the wrong side by a threshold in each gap between neighbouring samples
+    ones_below = np.concatenate([[0], np.cumsum(ordered)])
+    zeros_above = np.concatenate([np.cumsum((1 - ordered)[::-1])[::-1], [0]])
+    wrong = (ones_below + zeros_above)[1:-1]
+    width = np.diff(level)
+    best = np.flatnonzero(wrong == wrong.min())
+    gap = best[np.argmax(width[best])]
+    return float((level[gap] + level[gap + 1]) / 2)
+
+
+def decision_margins(bits, x2, threshold):
+    """Signed distance of each x2 sample from the threshold, positive on the side its decision took."""
+    bits, x2 = _decisions(bits, x2)
+    return (x2 - threshold) * (2 * bits - 1)
+
+
+def decision_errors(bits, x2, threshold=0.0, margin=DECISION_MARGIN):
+    """Decisions taken with x2 more than margin on the other side of the threshold."""
+    return int(np.sum(decision_margins(bits, x2, threshold) < -margin))
+
+
+def ideal_loop(input_fs, cycles, x1=0.0, x2=0.0):
+    """Second-order loop of the architecture in full-scale units: bits, and x1 and x2 at each decision.
+
+    v = sign(x2), then x1 += 0.5 (u - v) and x2 += 0.5 (x1 - v), both integrators delaying.
+    """
+    bits = np.empty(cycles, dtype=int)
+    states = np.empty((cycles, 2))
+    for cycle in range(cycles):
+        states[cycle] = x1, x2
+        bits[cycle] = 1 if x2 >= 0 else 0
+        v = 2 * bits[cycle] - 1
+        x1, x2 = x1 + 0.5 * (input_fs - v), x2 + 0.5 * (x1 - v)
+    return bits, states[:, 0], states[:, 1]
+
+
+def state_range(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no states in the window")
+    return float(values.min()), float(values.max())
+
+
+def read_decisions(path):
+    """A decision record written by this module: columns time_s, x2_v and bit under a header line."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().strip().split(",")
+            rows = np.loadtxt(handle, delimiter=",", ndmin=2)
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable decision record ({error})") from None
+    if header[:3] != ["time_s", "x2_v", "bit"]:
+        raise MeasurementError(f"{path}: the header must start with time_s,x2_v,bit")
+    if rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasurementError(f"{path}: rows do not match the {len(header)} columns of the header")
+    bits = rows[:, 2]
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasurementError(f"{path}: a bit other than 0 or 1")
+    return rows[:, 0], rows[:, 1], bits.astype(int)
 
 
 def logic_level(values, supply):
@@ -80,7 +158,11 @@ def figures(data, input_fs, supply):
     window = bits[START_CYCLES:START_CYCLES + WINDOW_CYCLES]
 
     # DECISIONS AGAINST X2, WHICH HOLDS FROM THE END OF P2 TO THE COMPARATOR CLOCK
-    x2 = sample(time, data["x2p"] - data["x2n"], rising[:-1] - BEFORE_EDGE)
+    decided_at = rising[:-1] - BEFORE_EDGE
+    x2 = sample(time, data["x2p"] - data["x2n"], decided_at)
+    window_x2 = x2[START_CYCLES:START_CYCLES + WINDOW_CYCLES]
+    threshold = decision_threshold(window, window_x2)
+    margins = decision_margins(window, window_x2, threshold)
 
     # FIRST INTEGRATOR AT THE WINDOW ENDS, JUST BEFORE P1 STARTS
     x1 = sample(time, data["x1p"] - data["x1n"], rising[[START_CYCLES, START_CYCLES + WINDOW_CYCLES]] - BEFORE_EDGE)
@@ -92,6 +174,12 @@ def figures(data, input_fs, supply):
     startup_at = np.searchsorted(ends, rising[START_CYCLES] - BEFORE_EDGE)
     in_window = ends >= rising[START_CYCLES] - BEFORE_EDGE
 
+    # STATE RANGES AT THE PHASE ENDS, FULL-SCALE UNITS
+    x1_ends = sample(time, data["x1p"] - data["x1n"], ends[in_window]) / FULL_SCALE
+    x2_ends = sample(time, data["x2p"] - data["x2n"], ends[in_window]) / FULL_SCALE
+    x1_low, x1_high = state_range(x1_ends)
+    x2_low, x2_high = state_range(x2_ends)
+
     return {
         "bitstream_mean": bitstream_mean(window),
         "mean_error": mean_error(window, input_fs),
@@ -99,9 +187,16 @@ def figures(data, input_fs, supply):
         "startup_cm_error_mv": float(max(cm1[startup_at], cm2[startup_at])),
         "cm_error_max_int1_mv": float(cm1[in_window].max()),
         "cm_error_max_int2_mv": float(cm2[in_window].max()),
-        "decision_errors": decision_errors(window, x2[START_CYCLES:START_CYCLES + WINDOW_CYCLES]),
+        "decision_threshold_mv": 1e3 * threshold,
+        "decision_errors": int(np.sum(margins < -DECISION_MARGIN)),
+        "decision_margin_mv": 1e3 * float(margins.min()),
+        "x1_min_fs": x1_low,
+        "x1_max_fs": x1_high,
+        "x2_min_fs": x2_low,
+        "x2_max_fs": x2_high,
         "clock_period_us": period * 1e6,
-    }, {"ends": ends, "cm1": cm1, "cm2": cm2, "bits": bits}
+    }, {"ends": ends, "cm1": cm1, "cm2": cm2, "bits": bits,
+        "decided_at": decided_at[START_CYCLES:START_CYCLES + WINDOW_CYCLES], "x2": window_x2, "window": window}
 
 
 def main(argv=None):
@@ -109,7 +204,15 @@ def main(argv=None):
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat"))
     parser.add_argument("--input-fs", type=float, default=None)
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--ideal", type=float, metavar="INPUT_FS", help="print the ideal loop's state ranges at this input and stop")
     args = parser.parse_args(argv)
+    if args.ideal is not None:
+        _, x1, x2 = ideal_loop(args.ideal, START_CYCLES + WINDOW_CYCLES)
+        window = slice(START_CYCLES, START_CYCLES + WINDOW_CYCLES)
+        for name, states in (("x1", x1[window]), ("x2", x2[window])):
+            low, high = state_range(states)
+            print(f"ideal_{name}_min_fs = {low:.6g}\nideal_{name}_max_fs = {high:.6g}")
+        return 0
     input_fs = args.input_fs if args.input_fs is not None else _environment_number("SIGNOFF_INPUT_FS")
     supply = args.vdd if args.vdd is not None else _environment_number("SIGNOFF_VDD")
     try:
@@ -117,9 +220,11 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"error: {error}")
         return 1
-    table = os.path.join(os.path.dirname(args.data), "common_mode.csv")
-    np.savetxt(table, np.column_stack([trace["ends"], trace["cm1"], trace["cm2"]]), delimiter=",",
-               header="time_s,cm_error_int1_mv,cm_error_int2_mv", comments="")
+    folder = os.path.dirname(args.data)
+    np.savetxt(os.path.join(folder, "common_mode.csv"), np.column_stack([trace["ends"], trace["cm1"], trace["cm2"]]),
+               delimiter=",", header="time_s,cm_error_int1_mv,cm_error_int2_mv", comments="")
+    np.savetxt(os.path.join(folder, "decisions.csv"), np.column_stack([trace["decided_at"], trace["x2"], trace["window"]]),
+               delimiter=",", header="time_s,x2_v,bit", comments="", fmt=("%.9e", "%.6e", "%d"))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
