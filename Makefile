@@ -64,13 +64,16 @@ ota1-mismatch: netlists layout
 	  --csv runs/ota1_mismatch.csv | tee runs/ota1_mismatch.txt
 
 # signoff sim exits 1 when a row is missed, which is a result here, so completion is read from its last line.
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+
 crossings: netlists layout
 	@mkdir -p runs
-	signoff sim tools/crossings.toml settling stability noise modulator --samples 0 --at input_fs=0.5 -j 2 \
-	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high \
-	  --out build/crossings > runs/crossings.log 2>&1 || true
+	signoff sim tools/crossings.toml settling stability noise --corner $(CROSSINGS) -j 3 \
+	  --out build/crossings/short > runs/crossings.log 2>&1 || true
+	signoff sim tools/crossings.toml modulator --samples 0 --at input_fs=0.5 --corner $(CROSSINGS) -j 3 \
+	  --out build/crossings/modulator >> runs/crossings.log 2>&1 || true
 	cat runs/crossings.log
-	grep -q '^Not a sign-off' runs/crossings.log
+	test "$$(grep -c '^Not a sign-off' runs/crossings.log)" = 2
 
 runtime: netlists layout
 	@mkdir -p runs

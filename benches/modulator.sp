@@ -68,6 +68,10 @@ xload clk bs 0 0 vdd vdd bs_registered sky130_fd_sc_hd__dfxtp_1
 .control
 * The stop time is tend + 1 us written out, because control commands do not read .param.
 * rusage prints the run's own CPU time, and quit at the end keeps batch mode from measuring a second time.
+* Plain trapezoidal integration leaves the logic nodes ringing after every edge, and across the microsecond
+* steps of a quiet phase a latch carrying that ringing can land in its other state. xmu 0.4 blends in a
+* fifth of backward Euler, which damps the ringing within a few steps at the same run time.
+option xmu=0.4
 tran 20n 8795.0625u 0 1u uic
 let clk = v(clk)
 let bs = v(bs)

@@ -117,7 +117,7 @@ def test_threshold_takes_the_widest_of_equal_gaps():
 
 def test_recorded_flips_are_counted():
     # A first-circuit run at tt, input -0.5, default tolerance. Reading each record node by node, the
-    # latch decided 1 in window cycles 27, 32 and 65 with x2 at -58, -356 and -265 mV.
+    # latch decided 1 in window rows 27, 32 and 65 (cycles 59, 64 and 97) with x2 at -58, -356 and -265 mV.
     _, x2, bits = read_decisions(CASES / "decisions_three_flips.csv")
     assert bits.size == WINDOW_CYCLES
     threshold = decision_threshold(bits, x2)
@@ -130,6 +130,7 @@ def test_recorded_flips_are_counted():
 
 @pytest.mark.parametrize("shift", [0.012, -0.012])
 def test_shifted_threshold_gives_no_errors(shift):
+    # A later run at tt, input -0.5, in which every decision lies on its side of the threshold
     _, x2, bits = read_decisions(CASES / "decisions_clean.csv")
     threshold = decision_threshold(bits, x2)
     assert decision_errors(bits, x2, threshold) == 0

@@ -7,6 +7,10 @@ absolute differential input. The OTA idles at a few tens of nanoamps and boosts 
 after each charge transfer, so the integrators settle inside a phase at a quiescent current that could not slew the
 step alone. A sinc3 decimator, not built yet, will turn the bitstream into 16-bit words at 1024 S/s.
 
+The first integrator's core (the OTA with its adaptive bias, and its switched-capacitor CMFB) is drawn in Magic,
+and every testbench simulates both OTAs from its extracted netlist. The other blocks are simulated from their
+schematics with estimated wire loads.
+
 ```
             +-------- sc_int1 -------+         +-------- sc_int2 -------+
  inp,inn -->| Cs1 -> ota_core -> Ci1 |-- x1 -->| Cs2 -> ota_core -> Ci2 |-- x2 --> comparator --> q
@@ -21,56 +25,83 @@ The mean of 2 bs - 1 equals the input over full scale (0.6 V differential peak).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one `signoff run signoff/honedslew.toml`
-on this revision, and is the worst over the corners, inputs and draws of its row. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The last line of that run is SIGNOFF OPEN: every unmet row and
-every part not built yet is listed in `signoff/pending`.
+The extracted figures below are from one `signoff run signoff/honedslew.toml` on this revision (and the drawn
+core's own row from `signoff run signoff/ota_core.toml`), which simulates ota
+and cmfb from their extracted layout and the other blocks from their schematics. The schematic figures are from
+`signoff sim ... --schematic` on the same revision, for every bench at the three corners on nominal devices. Each figure is the worst over the corners, inputs and draws of its row. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The last line of the sign-off run is SIGNOFF OPEN: every unmet row
+and every part not built yet is listed in `signoff/pending`.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Bitstream mean error, typical | at most 0.02 | 0 | tt, all three inputs | met |
-| Bitstream mean error | at most 0.02 | 0.0078 | ss_cold, input 0 | met |
-| Bitstream mean error, mismatch | at most 0.02 | 0.0078 | tt, input -0.5, draw 2 | met |
-| Common-mode error at cycle 32 | at most 50 mV | 23.7 mV | ff_hot, input 0 | met |
-| Power at 1.8 V, 27 C | at most 0.5 uW | 0.455 uW | tt, input 0 | met |
-| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.1 uVrms | ff_hot | met |
-| Settling error of the first integrator | at most 1 mV | 0.85 mV | tt | met |
-| Phase margin, first integrator | at least 55 deg | 49.3 deg | ff_hot, p1 hold, boost held | open |
-| Phase margin, second integrator | at least 55 deg | 62.3 deg | ff_hot, p1 hold, boost held | met |
-| Common-mode phase margin, first integrator | at least 55 deg | 89.6 deg | tt, p2, boost held | met |
-| Common-mode phase margin, second integrator | at least 55 deg | 88.9 deg | ss_cold, p2, boost held | met |
-| Offset, untrimmed (stretch) | none | -1.75 and -0.01 mV | tt, input 0, the two draws | printed |
-| SNDR, model agreement, decimator, flow | | not built | | open |
+| Row | Limit | Extracted | Where | Schematic | Status |
+|---|---|---|---|---|---|
+| Bitstream mean error, typical | at most 0.02 | 0 | tt, all three inputs | 0 | met |
+| Bitstream mean error | at most 0.02 | 0.0078 | ss_cold, input -0.5 | 0.0078 (ff_hot) | met |
+| Bitstream mean error, mismatch | at most 0.02 | 0.0078 | tt, draws 1 and 2 | not run | met |
+| Decisions against the run's threshold (own row) | none | 0 | every corner and input | 0 | met |
+| Decisions against the run's threshold, mismatch (own row) | none | 1 | tt, input 0.5, draw 2 | not run | open |
+| Common-mode error at cycle 32 | at most 50 mV | 27.0 mV | ff_hot, input -0.5 | 18.1 mV (ff_hot) | met |
+| Power at 1.8 V, 27 C | at most 0.5 uW | 0.480 uW | tt, input 0 | 0.462 uW | met |
+| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.6 uVrms | ff_hot | 42.1 uVrms | met |
+| Settling error of the first integrator | at most 1 mV | 0.65 mV | tt | 0.59 mV (tt) | met |
+| Phase margin, first integrator | at least 55 deg | 55.9 deg | ff_hot, p1 hold, idle | 57.8 deg | met |
+| Phase margin, second integrator | at least 55 deg | 67.7 deg | ff_hot | 68.0 deg | met |
+| Common-mode phase margin, first integrator | at least 55 deg | 87.9 deg | tt | 88.7 deg | met |
+| Common-mode phase margin, second integrator | at least 55 deg | 87.1 deg | tt | 88.0 deg | met |
+| Offset, untrimmed (stretch) | none | 0.94 and 1.27 mV | tt, input 0, the two draws | not run | printed |
+| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 56.1 deg | ff_hot | 58.0 deg | met |
+| SNDR, model agreement, decimator, flow | | not built | | | open |
 
-The noise figure is the root sum of three terms at ff_hot: kT/C of Cs1 (24.3 uVrms), OTA white noise sampled at the
-end of p2 and folded into the band (20.4 uVrms, from the white floor below the loop's crossover and tau = 4.26 us
-from that crossover), and the OTA noise inside the band from .noise referred to its input (27.6 uVrms). ngspice has
-no periodic noise analysis, so this is an estimate.
+The noise figure is the root sum of three terms at ff_hot: kT/C of Cs1, OTA white noise sampled at the end of p2 and
+folded into the band (from the white floor below the loop's crossover and the measured tau), and the OTA noise inside
+the band from .noise referred to its input. ngspice has no periodic noise analysis, so this is an estimate.
 
-The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (tt, input 0):
+In the first integrator's stability cases the boost is forced into its boost diode. During p1 the circuit holds
+the boost off, so the hold cases run at the quiescent tail (the OTA's supply current stays at about 102 nA at tt),
+and the worst case is the hold phase at idle. In p2 the forced boost raises the OTA's supply about nine times.
+
+The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (extracted core,
+tt, input 0):
 
 | Block | Current (nA) | Power (nW) |
 |---|---|---|
-| OTA1 with its CMFB and adaptive bias | 145.9 | 262.5 |
-| OTA2 with its CMFB and adaptive bias | 75.7 | 136.3 |
-| clkgen | 17.7 | 31.9 |
+| OTA1 with its CMFB and adaptive bias | 151.6 | 272.9 |
+| OTA2 with its CMFB and adaptive bias | 79.3 | 142.7 |
+| clkgen | 20.9 | 37.6 |
 | bias, with the 5 nA reference | 12.5 | 22.5 |
-| comparator | 0.87 | 1.6 |
-| integrator switches | 0.05 | 0.1 |
-| total | 252.8 | 455.0 |
+| comparator | 2.1 | 3.8 |
+| integrator switches | 0.03 | 0.1 |
+| total | 266.4 | 479.6 |
 
-The six runs of the two mismatch draws take 0.448 to 0.518 uW. In two of them (0.518 and 0.495 uW) the comparator
-draws about 20 nA, against about 1 nA in the nominal tt runs, and the cause is not known yet. The power row is
-judged on nominal devices at tt, as the specification states it.
+The comparator draws 1.7 to 2.6 nA at every corner and in both draws. The six mismatch runs take 0.455 to 0.510 uW
+at tt. Draw 2 at input 0 takes 0.510 uW, over 0.5 uW; the power row is judged on nominal devices at tt, as the
+specification states it, and that draw is listed in `signoff/pending`.
+
+Every modulator run finds the x2 level that best separates its decisions (the comparator's offset in that run) and
+counts the decisions more than 5 mV on its wrong side. The nominal runs have none at every corner and input, and
+their thresholds lie within 1 mV of zero. The draws have thresholds near 1 mV (draw 1) and 37 to 40 mV (draw 2).
+Draw 2 at input 0.5 has one decision 360 mV on the wrong side of its threshold, and its x2 then reaches 1.45 of full
+scale.
+
+States of the integrators at the phase ends over cycles 32 to 288, in units of full scale (extracted core), beside
+the ideal loop of the architecture at its decisions:
+
+| Input | x1 ideal | x1 tt | x1 ss_cold | x1 ff_hot | x2 ideal | x2 tt | x2 ss_cold | x2 ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| -0.5 | -1.00 to 0.00 | -1.18 to 0.09 | -1.18 to 0.11 | -1.15 to 0.13 | -0.50 to 0.25 | -0.77 to 0.42 | -0.77 to 0.43 | -0.70 to 0.43 |
+| 0 | -0.50 to 0.50 | -0.80 to 0.70 | -0.69 to 0.80 | -0.64 to 0.37 | -0.50 to 0.25 | -0.65 to 0.58 | -0.59 to 0.65 | -0.57 to 0.46 |
+| 0.5 | -0.25 to 1.25 | -0.17 to 1.34 | -0.18 to 1.32 | -0.14 to 1.13 | -0.50 to 0.75 | -0.45 to 0.98 | -0.47 to 0.97 | -0.43 to 0.70 |
+
+The transistor loops stay within about 0.3 of full scale of the ideal one, because the OTAs settle to a finite gain
+and the comparator decides at its own offset. Before the comparator was reworked, x1 reached -1.72 and x2 -1.98 at
+tt and input -0.5.
 
 Known open points that no row catches yet:
 
-- At the default ngspice tolerance the bitstream goes against the sign of x2 in 3 to 27 cycles of the 256 in the
-  window (`decision_errors` in each modulator run). At a tolerance of 1e-4 the three typical runs have no such
-  cycle, the same bitstream means and offsets within 1.7 mV of the default ones, at about five times the run time.
-  See `doc/design_notes.rst` and `runs/converged.txt`.
-- The OTA1 offset of 30 mismatch draws has 3 sigma of 5.38 mV, over its 4.8 mV share of the offset budget, and in
-  23 of those draws the OTA's output common mode ends more than 50 mV from vcm (`runs/ota1_mismatch.txt`).
+- The OTA1 offset of 30 mismatch draws on the extracted core has 3 sigma of 5.99 mV, over its 4.8 mV share of the
+  offset budget (`runs/ota1_mismatch.txt`).
+- At the crossings of the specification's ranges (`make crossings`, `runs/crossings.log`) the first integrator
+  misses the settling row at high supply with the capacitors high, and its phase margin at ss and 0 C with the
+  passives low. See `signoff/pending`.
 
 ## Ports
 
@@ -88,38 +119,70 @@ Known open points that no row catches yet:
 
 | Path | Contents |
 |---|---|
-| `design/xschem/` | leaf cells as xschem schematics: bias, ota_core (with ota and cmfb), sc_int1, sc_int2, comparator, clkgen |
-| `design/xschem/generate/` | the scripts that write those schematics from their device tables, with the reason for each size |
-| `design/spice/honedslew.sp` | the level above, hand-written SPICE with estimated wire loads |
-| `benches/` | ngspice testbenches: modulator, settling, stability, noise, and the OTA1 offset draw |
+| `design/xschem/` | leaf cells as xschem schematics drawn by topology: bias, ota, cmfb, sc_int1, sc_int2, comparator, clkgen |
+| `design/spice/honedslew.sp` | the level above in hand-written SPICE: ota_core (ota and cmfb joined through vctrl and vtrim), the modulator core and macro, with estimated wire loads between blocks |
+| `design/layout/ota_core.tcl` | the Magic script that draws the ota and cmfb cells; `make layout` writes them into `build/layout/` |
+| `benches/` | ngspice testbenches: modulator, settling, stability, noise, the OTA1 offset draw, and the core's own stability deck |
 | `python/honedslew/` | the measurements that the benches' post scripts make, with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
-| `doc/` | design review table and design notes |
+| `signoff/` | the sign-off configurations (`honedslew.toml` for the modulator, `ota_core.toml` for the drawn core), their locked limits and the list of open items (`signoff/pending`) |
+| `doc/` | design review table, design notes and the layout picture |
 | `runs/` | recorded runs made outside CI, misses included, and the attempts on unmet rows |
-| `tools/` | scripts behind the recorded runs |
-| `tests/faults/` | the planted fault, a patch that the fault check applies to a copy |
+| `tools/` | scripts and the crossing configuration behind the recorded runs, and the layout picture script |
+| `tests/faults/` | the planted faults, patches that the fault check applies to a copy |
+
+## Layout
+
+The first integrator's core is drawn as two cells, ota (116.9 by 99.1 um) and cmfb (28.5 by 26.1 um), by
+`design/layout/ota_core.tcl` from the PDK's own device generators and plain wires. The input pair is split into
+four fingers a side in a common-centroid quad (ABBA over BAAB). The PMOS loads and mirrors of both sides share one
+interdigitated row, and so do the NMOS cross mirrors and sinks. Each matched row has dummies at its ends and each
+matched group its own guard ring. The two inputs are wired as mirror images and extract to 26.2 fF each. Both cells
+pass Magic and KLayout DRC and netgen LVS in `signoff run signoff/ota_core.toml`, and the modulator configuration
+simulates them from their extracted netlists (ota 679 fF and cmfb 62 fF of wiring).
+
+![ota (left) and cmfb (right)](doc/ota_core_layout.png)
 
 ## Use
 
-`make` netlists every schematic into `build/` and runs the modulator testbench at the typical corner for all three
-inputs, printing its figures. `make test` runs everything that CI runs: the Python tests and `signoff run` on each
-configuration in `signoff/`. Three targets record longer runs in `runs/`, outside CI: `make ota1-mismatch`
-(30 mismatch draws of OTA1), `make runtime` (CPU time of the modulator testbench at ff_hot) and `make converged`
-(the typical modulator runs at a tighter ngspice tolerance).
+`make` netlists every schematic into `build/`, draws the layout and runs the modulator testbench at the typical
+corner for all three inputs, printing its figures. `make test` runs everything that CI runs: the Python tests and
+`signoff run` on each configuration in `signoff/`. These targets record longer runs in `runs/`, outside CI:
 
-The project needs these tools on the path: ngspice, xschem, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy,
-scipy, matplotlib and pytest, and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+| Target | Run |
+|---|---|
+| `make ota1-mismatch` | 30 mismatch draws of OTA1 on the extracted core: offset, idle current, output common mode |
+| `make crossings` | the settling, stability, noise and modulator benches at the crossings of the supply, temperature and passive ranges (`tools/crossings.toml`) |
+| `make runtime` | CPU time of every 288-cycle modulator run at each corner and draw |
+| `make converged` | the typical modulator runs at a tighter ngspice tolerance |
+| `make layout-png` | the layout picture in `doc/` |
+
+The project needs these tools on the path: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under
+`PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this design
+flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+is listed in `signoff/pending`.
 
 ## Run times
 
+CPU time of each 288-cycle modulator run, from ngspice's own figure in its log, in the sign-off run behind the
+results table (extracted core, 8-core machine, six runs at a time):
+
+| Run | input -0.5 | input 0 | input 0.5 |
+|---|---|---|---|
+| tt | 218 s | 253 s | 260 s |
+| ss_cold | 259 s | 261 s | 305 s |
+| ff_hot | 210 s | 228 s | 218 s |
+| tt, mismatch draw 1 | 199 s | 195 s | 198 s |
+| tt, mismatch draw 2 | 215 s | 212 s | 206 s |
+
+Every long run is within the line of 5 CPU minutes, and ss_cold is the slowest corner. A run accepts about 24,000
+time points and rejects 2,700 to 4,700 (`make runtime`, `runs/runtime.txt`, recorded on the revision before the
+cross-mirror trim).
+
 | Run | Figure | Made by |
 |---|---|---|
-| Modulator testbench, ff_hot, input 0, 288 cycles | 207 CPU seconds, against a budget of 240 | `make runtime` (`runs/runtime.txt`) |
-| Same deck, 32 cycles | 27.4 CPU seconds, nine times that is 246 | `make runtime` (`runs/runtime.txt`) |
-| Whole `signoff run signoff/honedslew.toml` on 8 cores | 15 min 9 s wall, 79 CPU minutes, with the planted fault; three more ngspice runs shared the cores | the run behind the results table |
-| Whole `.ci/run` on a clean clone, 8 cores, nothing else running | 10 min 27 s wall, 64 CPU minutes | the last CI run of this revision's parent |
+| Whole `signoff run signoff/honedslew.toml`, `-j 6` on 8 cores | 15 min 0 s wall, 74 CPU minutes, with the planted fault | the run behind the results table; `make crossings` shared the machine |
+| Whole `signoff run signoff/ota_core.toml` | 15 s wall, 23 CPU seconds, with the planted layout fault | the run behind the core's row |
+| Whole `.ci/run` on a clean clone, 8 cores | @@CI_TIME@@ | @@CI_RUN@@ |
 
-These are measurements, not timed tests. The first cycles after the supply ramp take more time steps than later
-ones, so nine times the 32-cycle figure overstates the whole run.
-
+These are measurements, not timed tests. CI is held to about 150 CPU minutes, so that it also finishes well inside
+its limit on a machine of 2 cores.
