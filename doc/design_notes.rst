@@ -73,6 +73,40 @@ Schematics drawn by topology
   51.23 degrees). Note that xschem run with -q exits 10 without a message when its electrical check finds a net
   with no driver or an unconnected pin, although it still writes a netlist, and the netlist rule stops on that code.
 
+Layout
+------
+
+Kit generator broken by a procedure name
+  A procedure of the layout script named snap replaced Magic's own snap command, which the PDK's device generator
+  calls, and every gencell failed with "wrong # args". It is named ongrid now. Loop variables named bottom and out
+  overwrote globals of the script in the same way.
+
+Vias that Magic did not write
+  Seven boost-mirror gates floated in LVS. Their via1 squares were centred off the 5 nm grid, rounded to 0.255 um,
+  and Magic wrote no cut. Every riser and via centre is snapped to the grid first.
+
+Risers of two rows in one channel
+  inp and inn, and outp and outn, were shorted where risers of two rows facing one channel overlapped. Gate risers
+  now leave a quarter of L off centre, the loads have a channel of their own, and the script stops with an error
+  when two risers of different nets would cross or two of one net would leave a spacing gap.
+
+MIM spacing
+  Metal3 of other nets within 1.34 um of a MIM plate failed capm.11. The top-plate drop now lands 1.6 um below
+  the plate, and the capacitor pitch is W + 3.2 um.
+
+Unequal wiring on the two sides
+  With the A devices at the row ends, ka carried 24 fF against 12 fF on kb. The rows now interleave A and B
+  symmetrically and mirror source and drain in the right half. The inputs extract to 26.2 fF each, within 0.7 %.
+
+Margin lost to wiring
+  The first extracted run gave 54.0 degrees at tt in the first OTA's hold case. Moving the input quad under the
+  loads and leaving empty tracks beside da, db, xa, xb and the outputs brought it to 56.8 degrees. The load nodes
+  da and db (about 35 fF each) still cost about 2.5 degrees against the schematic.
+
+Magic exit code
+  Magic in batch mode exits 0 after an error in a script named on its command line. The make rule sources the
+  script inside a catch from standard input and checks that each GDS was written.
+
 Benches
 -------
 
@@ -155,4 +189,21 @@ Bitstream against the sign of x2
   against the 4-minute budget. ``make converged`` reruns the typical corner at reltol 1e-4 for the three inputs and
   keeps the figures beside the default ones in ``runs/converged.txt``. Those 288-cycle runs have no decision error,
   the same bitstream means (error 0) and offsets of -0.06, 0.00 and -0.18 mV, against 1.55, -0.21 and -0.52 mV at
-  the default tolerance. The item stays open in ``signoff/pending``.
+  the default tolerance.
+
+Comparator that decides within one time step
+  The wrong decisions came from the comparator and not from the loop. Its minimum-length latch regenerated in well
+  under a nanosecond, while ngspice stepped tens to hundreds of nanoseconds, so a single step could carry the latch
+  to either state or leave it balanced. Its buffers also let set and reset rise together while lp and ln fell in
+  common, and with both low the SR latch could land in its other state across the long steps of a quiet phase.
+  The comparator now has latch devices at L 2, which regenerate with a time constant of 1.2 to 2.2 ns, a tail at
+  L 0.5 that builds the input difference before the latch regenerates, reset devices at L 1 that hold every latch
+  node at the rail through p2, the tail held at vdd in reset so that no node floats, and buffers that switch at
+  0.62 to 0.68 V, so that set and reset never rise together. The modulator testbench adds an unconnected source
+  whose corners fall on every clock corner, because ngspice could drop a corner of the long clock pulse and then
+  take one 15 ns step over an edge and its decision. With these, one decision was still wrong in mismatch draw 2 at
+  input 0.5, 360 mV against its threshold, after the trapezoidal ringing of the logic nodes carried a latch into its
+  other state across a long step. ``option xmu=0.4`` damps that ringing within a few steps at the same run time. No
+  run at any corner or in either draw now decides against its threshold, and the comparator draws 1.6 to 2.5 nA
+  everywhere, against 7 to 20 nA before, when undecided latch and buffer nodes sat between the rails.
+  ``runs/converged.txt`` is the tighter-tolerance check of the first circuit and has not been run again.

@@ -29,12 +29,32 @@ Figures are from the schematic.
   over six cycles at -207 mV. The bench had measured the start-up, not the CMFB range.
 
 ``runtime.txt``
-  Written by ``make runtime``: CPU seconds of the modulator testbench at ff_hot, input 0, run by ngspice alone for
-  288 cycles and for 32 cycles, with nine times the latter.
+  Written by ``make runtime``: every 288-cycle modulator run at tt, ss_cold and ff_hot and in both mismatch draws at
+  tt, at the three inputs, with ngspice's own CPU time, its accepted and rejected time points and iterations, the
+  power, the comparator current, the count of wrong decisions and the worst decision margin. Extracted core. Every
+  run takes 212 to 274 CPU seconds and has no wrong decision. Draw 2 at input 0 takes 0.512 uW.
+
+``crossings.log``
+  Written by ``make crossings``: the settling, stability and noise benches, and the modulator at input 0.5, at four
+  crossings of the specification's ranges that the sign-off corners do not cover (``tools/crossings.toml``): ss at
+  0 C and 1.98 V with the passives high, ff at 70 C and 1.62 V with the passives low, ss at 0 C and 1.62 V with the
+  passives low, and ff at 70 C and 1.98 V with the passives high. Extracted core.
+
+  - The first integrator's settling misses 1 mV at both crossings with 1.98 V and the passives high (1.11 and
+    1.92 mV). The boost overshoots by about 25 mV, and the rest settles at the quiescent tail, so the error at the
+    end of the phase depends on where that recovery stands.
+  - Its phase margin misses 55 degrees at ss, 0 C, 1.62 V with the passives low (54.1 degrees, hold phase at the
+    quiescent tail). The lighter capacitors raise the hold-phase crossover.
+  - Noise, the other margins, the bitstream mean, the start-up common mode and the decisions are met at every
+    crossing. The power figure printed there is not a row, because the specification states power at 1.8 V and
+    27 C only.
+
+  Both misses are listed in ``signoff/pending``.
 
 ``converged.txt``
   Written by ``make converged``: the modulator testbench at tt for the three inputs, run once at the default
-  tolerance through ``signoff sim`` and again by ngspice alone with reltol 1e-4, with the figures of both.
+  tolerance through ``signoff sim`` and again by ngspice alone with reltol 1e-4, with the figures of both. The
+  record is from the first circuit, before the comparator was reworked, and was not made again on this one.
 
 ``attempts.rst``
   The recorded attempts on rows that are still unmet.

@@ -25,8 +25,8 @@ The mean of 2 bs - 1 equals the input over full scale (0.6 V differential peak).
 
 ## Results
 
-The extracted figures below are from one `signoff run signoff/honedslew.toml` on this revision (and the drawn
-core's own row from `signoff run signoff/ota_core.toml`), which simulates ota
+The extracted figures below are from the `signoff run signoff/honedslew.toml` and `signoff run
+signoff/ota_core.toml` of one `.ci/run` on a clean clone of this revision, which simulates ota
 and cmfb from their extracted layout and the other blocks from their schematics. The schematic figures are from
 `signoff sim ... --schematic` on the same revision, for every bench at the three corners on nominal devices. Each figure is the worst over the corners, inputs and draws of its row. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The last line of the sign-off run is SIGNOFF OPEN: every unmet row
@@ -34,20 +34,20 @@ and every part not built yet is listed in `signoff/pending`.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
-| Bitstream mean error, typical | at most 0.02 | 0 | tt, all three inputs | 0 | met |
-| Bitstream mean error | at most 0.02 | 0.0078 | ss_cold, input -0.5 | 0.0078 (ff_hot) | met |
-| Bitstream mean error, mismatch | at most 0.02 | 0.0078 | tt, draws 1 and 2 | not run | met |
+| Bitstream mean error, typical | at most 0.02 | 0.0078 | tt, input -0.5 | 0 | met |
+| Bitstream mean error | at most 0.02 | 0.0078 | tt, input -0.5 | 0.0078 (ff_hot) | met |
+| Bitstream mean error, mismatch | at most 0.02 | 0.0078 | tt, input -0.5, draw 2 | not run | met |
 | Decisions against the run's threshold (own row) | none | 0 | every corner and input | 0 | met |
-| Decisions against the run's threshold, mismatch (own row) | none | 1 | tt, input 0.5, draw 2 | not run | open |
-| Common-mode error at cycle 32 | at most 50 mV | 27.0 mV | ff_hot, input -0.5 | 18.1 mV (ff_hot) | met |
-| Power at 1.8 V, 27 C | at most 0.5 uW | 0.480 uW | tt, input 0 | 0.462 uW | met |
+| Decisions against the run's threshold, mismatch (own row) | none | 0 | both draws, every input | not run | met |
+| Common-mode error at cycle 32 | at most 50 mV | 18.1 mV | ss_cold, input 0.5 | 18.1 mV (ff_hot) | met |
+| Power at 1.8 V, 27 C | at most 0.5 uW | 0.479 uW | tt, input 0 | 0.462 uW | met |
 | Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.6 uVrms | ff_hot | 42.1 uVrms | met |
 | Settling error of the first integrator | at most 1 mV | 0.65 mV | tt | 0.59 mV (tt) | met |
 | Phase margin, first integrator | at least 55 deg | 55.9 deg | ff_hot, p1 hold, idle | 57.8 deg | met |
 | Phase margin, second integrator | at least 55 deg | 67.7 deg | ff_hot | 68.0 deg | met |
 | Common-mode phase margin, first integrator | at least 55 deg | 87.9 deg | tt | 88.7 deg | met |
 | Common-mode phase margin, second integrator | at least 55 deg | 87.1 deg | tt | 88.0 deg | met |
-| Offset, untrimmed (stretch) | none | 0.94 and 1.27 mV | tt, input 0, the two draws | not run | printed |
+| Offset, untrimmed (stretch) | none | 1.05 and 1.36 mV | tt, input 0, the two draws | not run | printed |
 | Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 56.1 deg | ff_hot | 58.0 deg | met |
 | SNDR, model agreement, decimator, flow | | not built | | | open |
 
@@ -60,40 +60,38 @@ the boost off, so the hold cases run at the quiescent tail (the OTA's supply cur
 and the worst case is the hold phase at idle. In p2 the forced boost raises the OTA's supply about nine times.
 
 The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (extracted core,
-tt, input 0):
+tt, input 0, the CI run):
 
 | Block | Current (nA) | Power (nW) |
 |---|---|---|
-| OTA1 with its CMFB and adaptive bias | 151.6 | 272.9 |
-| OTA2 with its CMFB and adaptive bias | 79.3 | 142.7 |
-| clkgen | 20.9 | 37.6 |
+| OTA1 with its CMFB and adaptive bias | 152.4 | 274.3 |
+| OTA2 with its CMFB and adaptive bias | 78.5 | 141.4 |
+| clkgen | 20.4 | 36.8 |
 | bias, with the 5 nA reference | 12.5 | 22.5 |
-| comparator | 2.1 | 3.8 |
-| integrator switches | 0.03 | 0.1 |
-| total | 266.4 | 479.6 |
+| comparator | 2.1 | 3.7 |
+| integrator switches | 0.04 | 0.1 |
+| total | 266.0 | 478.8 |
 
-The comparator draws 1.7 to 2.6 nA at every corner and in both draws. The six mismatch runs take 0.455 to 0.510 uW
-at tt. Draw 2 at input 0 takes 0.510 uW, over 0.5 uW; the power row is judged on nominal devices at tt, as the
+The comparator draws 1.6 to 2.5 nA at every corner and in both draws. The six mismatch runs take 0.453 to 0.512 uW
+at tt. Draw 2 at input 0 takes 0.512 uW, over 0.5 uW. The power row is judged on nominal devices at tt, as the
 specification states it, and that draw is listed in `signoff/pending`.
 
 Every modulator run finds the x2 level that best separates its decisions (the comparator's offset in that run) and
-counts the decisions more than 5 mV on its wrong side. The nominal runs have none at every corner and input, and
-their thresholds lie within 1 mV of zero. The draws have thresholds near 1 mV (draw 1) and 37 to 40 mV (draw 2).
-Draw 2 at input 0.5 has one decision 360 mV on the wrong side of its threshold, and its x2 then reaches 1.45 of full
-scale.
+counts the decisions more than 5 mV on its wrong side. No run has any, at every corner and input and in both draws.
+The nominal thresholds lie within 1.3 mV of zero, draw 1 sits at -1.9 to -3.7 mV and draw 2 at 38 to 41 mV.
 
-States of the integrators at the phase ends over cycles 32 to 288, in units of full scale (extracted core), beside
-the ideal loop of the architecture at its decisions:
+States of the integrators at the phase ends over cycles 32 to 288, in units of full scale (extracted core, the CI
+run), beside the ideal loop of the architecture at its decisions:
 
 | Input | x1 ideal | x1 tt | x1 ss_cold | x1 ff_hot | x2 ideal | x2 tt | x2 ss_cold | x2 ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| -0.5 | -1.00 to 0.00 | -1.18 to 0.09 | -1.18 to 0.11 | -1.15 to 0.13 | -0.50 to 0.25 | -0.77 to 0.42 | -0.77 to 0.43 | -0.70 to 0.43 |
-| 0 | -0.50 to 0.50 | -0.80 to 0.70 | -0.69 to 0.80 | -0.64 to 0.37 | -0.50 to 0.25 | -0.65 to 0.58 | -0.59 to 0.65 | -0.57 to 0.46 |
-| 0.5 | -0.25 to 1.25 | -0.17 to 1.34 | -0.18 to 1.32 | -0.14 to 1.13 | -0.50 to 0.75 | -0.45 to 0.98 | -0.47 to 0.97 | -0.43 to 0.70 |
+| -0.5 | -1.00 to 0.00 | -1.16 to 0.15 | -1.20 to 0.08 | -1.32 to 0.32 | -0.50 to 0.25 | -0.73 to 0.42 | -0.78 to 0.41 | -1.12 to 0.45 |
+| 0 | -0.50 to 0.50 | -0.82 to 0.68 | -0.70 to 0.80 | -0.54 to 0.96 | -0.50 to 0.25 | -0.67 to 0.59 | -0.60 to 0.65 | -0.78 to 0.78 |
+| 0.5 | -0.25 to 1.25 | -0.18 to 1.32 | -0.19 to 1.32 | -0.27 to 1.23 | -0.50 to 0.75 | -0.45 to 0.94 | -0.46 to 0.95 | -0.41 to 1.05 |
 
-The transistor loops stay within about 0.3 of full scale of the ideal one, because the OTAs settle to a finite gain
-and the comparator decides at its own offset. Before the comparator was reworked, x1 reached -1.72 and x2 -1.98 at
-tt and input -0.5.
+The transistor loops reach about 0.2 to 0.6 of full scale beyond the ideal one, most at ff_hot, because the
+integrators leak through the OTAs' finite gain and the comparator decides at its own offset. Before the comparator
+was reworked, x1 reached -1.72 and x2 -1.98 at tt and input -0.5.
 
 Known open points that no row catches yet:
 
@@ -163,26 +161,25 @@ is listed in `signoff/pending`.
 
 ## Run times
 
-CPU time of each 288-cycle modulator run, from ngspice's own figure in its log, in the sign-off run behind the
-results table (extracted core, 8-core machine, six runs at a time):
+CPU time of each 288-cycle modulator run, from ngspice's own figure in its log (extracted core, 8-core machine):
 
-| Run | input -0.5 | input 0 | input 0.5 |
-|---|---|---|---|
-| tt | 218 s | 253 s | 260 s |
-| ss_cold | 259 s | 261 s | 305 s |
-| ff_hot | 210 s | 228 s | 218 s |
-| tt, mismatch draw 1 | 199 s | 195 s | 198 s |
-| tt, mismatch draw 2 | 215 s | 212 s | 206 s |
+| Run | `make runtime`, two runs at a time | CI run, eight or more at a time |
+|---|---|---|
+| tt, inputs -0.5, 0, 0.5 | 212, 245, 216 s | 397, 398, 362 s |
+| ss_cold | 244, 233, 274 s | 388, 375, 343 s |
+| ff_hot | 233, 230, 235 s | 338, 370, 317 s |
+| tt, mismatch draw 1 | 225, 254, 225 s | 337, 317, 294 s |
+| tt, mismatch draw 2 | 260, 254, 219 s | 306, 323, 338 s |
 
-Every long run is within the line of 5 CPU minutes, and ss_cold is the slowest corner. A run accepts about 24,000
-time points and rejects 2,700 to 4,700 (`make runtime`, `runs/runtime.txt`, recorded on the revision before the
-cross-mirror trim).
+Alone or two at a time, every long run is within the line of 5 CPU minutes (`runs/runtime.txt`). With eight or
+more runs sharing the cores in CI, the same runs take 294 to 398 CPU seconds, so the CPU time of a run grows by
+about half under full load. A run accepts about 24,000 time points and rejects 3,400 to 4,600.
 
 | Run | Figure | Made by |
 |---|---|---|
-| Whole `signoff run signoff/honedslew.toml`, `-j 6` on 8 cores | 15 min 0 s wall, 74 CPU minutes, with the planted fault | the run behind the results table; `make crossings` shared the machine |
-| Whole `signoff run signoff/ota_core.toml` | 15 s wall, 23 CPU seconds, with the planted layout fault | the run behind the core's row |
-| Whole `.ci/run` on a clean clone, 8 cores | @@CI_TIME@@ | @@CI_RUN@@ |
+| Whole `.ci/run` on a clean clone, 8 cores | 17 min 35 s wall, 95 CPU minutes; two more ngspice runs of `make converged` shared the machine | the CI run behind the results table |
+| `signoff run signoff/honedslew.toml` alone, `-j 6` | 15 min 0 s wall, 74 CPU minutes, with the planted fault | the revision before the testbench's xmu setting |
+| `signoff run signoff/ota_core.toml` | 15 s wall, 23 CPU seconds, with the planted layout fault | |
 
 These are measurements, not timed tests. CI is held to about 150 CPU minutes, so that it also finishes well inside
 its limit on a machine of 2 cores.
