@@ -206,4 +206,5 @@ Comparator that decides within one time step
   other state across a long step. ``option xmu=0.4`` damps that ringing within a few steps at the same run time. No
   run at any corner or in either draw now decides against its threshold, and the comparator draws 1.6 to 2.5 nA
   everywhere, against 7 to 20 nA before, when undecided latch and buffer nodes sat between the rails.
-  ``runs/converged.txt`` is the tighter-tolerance check of the first circuit and has not been run again.
+  At reltol 1e-4 (``runs/converged.txt``) the tt runs also have no wrong decision, and the default tolerance reads
+  the start-up common-mode error 5 to 10 mV low.

@@ -53,8 +53,10 @@ Figures are from the schematic.
 
 ``converged.txt``
   Written by ``make converged``: the modulator testbench at tt for the three inputs, run once at the default
-  tolerance through ``signoff sim`` and again by ngspice alone with reltol 1e-4, with the figures of both. The
-  record is from the first circuit, before the comparator was reworked, and was not made again on this one.
+  tolerance through ``signoff sim`` and again by ngspice alone with reltol 1e-4, with the figures of both. Extracted
+  core. Both settings give no wrong decision and offsets within 0.005 mV of each other. The default tolerance reads
+  the start-up common-mode error 5 to 10 mV low (5.9, 4.9 and 0.5 mV against 14.1, 12.8 and 10.6 mV at tt), which
+  still leaves the start-up row well inside 50 mV.
 
 ``attempts.rst``
   The recorded attempts on rows that are still unmet.

@@ -36,7 +36,7 @@ for folder in "$out"/*/spec/modulator/*/; do
   margin=$(figure decision_margin_mv "$post")
   [ -n "$power" ] && [ -n "$errors" ] && [ -n "$margin" ] || { echo "error: $folder lacks a figure of its run or post"; exit 1; }
   printf '%-40s %8.1f %9s %9s %10s %10.4f %9.3f %9s %9.3f\n' "$run" "$cpu" "$accepted" "$rejected" "$iterations" "$power" "$current" "$errors" "$margin"
-  total=$(python3 -c "print($total + $cpu)")
+  total=$(python3 -c "print(round($total + $cpu, 1))")
   count=$((count + 1))
 done
 [ "$count" -eq 15 ] || { echo "error: $count modulator runs found, 15 expected (9 at the corners, 6 in the draws)"; exit 1; }
