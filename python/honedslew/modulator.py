@@ -161,6 +161,7 @@ def figures(data, input_fs, supply):
     decided_at = rising[:-1] - BEFORE_EDGE
     x2 = sample(time, data["x2p"] - data["x2n"], decided_at)
     window_x2 = x2[START_CYCLES:START_CYCLES + WINDOW_CYCLES]
+    window_x1 = sample(time, data["x1p"] - data["x1n"], decided_at[START_CYCLES:START_CYCLES + WINDOW_CYCLES])
     threshold = decision_threshold(window, window_x2)
     margins = decision_margins(window, window_x2, threshold)
 
@@ -196,7 +197,7 @@ def figures(data, input_fs, supply):
         "x2_max_fs": x2_high,
         "clock_period_us": period * 1e6,
     }, {"ends": ends, "cm1": cm1, "cm2": cm2, "bits": bits,
-        "decided_at": decided_at[START_CYCLES:START_CYCLES + WINDOW_CYCLES], "x2": window_x2, "window": window}
+        "decided_at": decided_at[START_CYCLES:START_CYCLES + WINDOW_CYCLES], "x2": window_x2, "x1": window_x1, "window": window}
 
 
 def main(argv=None):
