@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/ota.gds build/layout/cmfb.gds
 PYTHON := python3
 
-.PHONY: all netlists layout layout-png crossings modulator test pytest signoff ota1-mismatch runtime converged clean
+.PHONY: all netlists layout layout-png crossings modulator model agreement decimator flow datasheet test pytest signoff ota1-mismatch runtime converged clean
 
 all: netlists modulator
 
@@ -44,6 +44,25 @@ layout-png: layout
 # MAIN JOB
 modulator: netlists layout
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
+
+model: netlists layout
+	signoff sim $(CONFIG) model --corner tt
+
+agreement: netlists layout
+	signoff sim $(CONFIG) agreement --corner tt --at input_fs=0
+
+decimator:
+	signoff sim $(CONFIG) decimator --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# DATASHEET
+# Tables and plots from the last signoff run of both configurations, in build/signoff unless RUN says.
+RUN ?= build/signoff
+datasheet:
+	@test -n "$(LABEL)" || { echo 'error: name the run, for example make datasheet LABEL="the signoff run of CI on revision abc1234"'; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --label "$(LABEL)"
 
 # TESTS
 test: netlists pytest signoff

@@ -208,3 +208,45 @@ Comparator that decides within one time step
   everywhere, against 7 to 20 nA before, when undecided latch and buffer nodes sat between the rails.
   At reltol 1e-4 (``runs/converged.txt``) the tt runs also have no wrong decision, and the default tolerance reads
   the start-up common-mode error 5 to 10 mV low.
+
+Model and characterisation
+--------------------------
+
+Boost branches with no dc solution
+  A dc sweep of the OTA's output current against differential input failed to converge at every point with p1 low,
+  because inside the dead band the boost branches carry femtoamps and their nodes have no defined operating point.
+  The characterisation ramps the input slowly in a transient instead (within 0.6 nA of operating points taken at
+  tt where those converge), and holds the CMFB control node at vtrim with a source. Holding it through a 1e15 H
+  inductor, as the stability bench does, left it floating in the transient and stopped the ramp on a time step too
+  small.
+
+Device names with brackets
+  The tail current was first read from the tail sinks, whose schematic names are vector instances such as
+  MT[4]. ngspice saves nothing for a name with brackets and gives no error. The current is now read from the
+  input-pair devices, whose names carry none, which also works on the extracted netlist.
+
+Comparator decisions under trapezoidal integration
+  Alone on the bench, the comparator decided inputs of -3 and -1 mV as high and +1 and +3 mV as low with
+  trapezoidal integration (with or without xmu 0.4), and its threshold moved by 3.5 to 8 mV with its previous
+  decision. With Gear every level from 1 mV up lands on its own side and the memory is gone. The characterisation
+  therefore runs the comparator with Gear. The modulator testbench still integrates with trapezoidal and xmu 0.4,
+  so decisions within a few millivolts of the threshold may be wrong there. Its own rows count only decisions more
+  than 5 mV on the wrong side, and that check has not been repeated with Gear.
+
+Settling at the quiescent time constant
+  The first cut of the model settled the linear part of each phase at the time constant of the quiescent tail
+  (4.6 us for OTA1). The largest step then left about 22 mV at the end of p2 however strong the boost, against
+  0.65 mV on the extracted settling bench. In weak inversion gm follows the tail, so the model now scales the
+  linear rate by the tail that the boost curve gives at the present error.
+
+Conventions of the parameter file
+  The model first read the transconductance as the differential output current per volt and the swing as per side,
+  while the characterisation writes the current of one output per volt of differential input and a differential
+  swing. The model's time constants were half the loop's and its clip twice the swing. The model now reads them as
+  written, and the bench prints 2 gm r_out / A for each OTA, which is 1 when the three agree.
+
+Standard cell of the testbench in a command bench
+  The agreement bench builds the modulator deck itself, and ngspice refused it because the flip-flop that loads bs
+  (sky130_fd_sc_hd__dfxtp_1) is placed by the testbench, and signoff's netlist for a command holds only the listed
+  cells and what they use. The bench now copies each standard cell that the testbench places and the netlist lacks
+  from the PDK's own SPICE library into the run folder.

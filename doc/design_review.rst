@@ -70,7 +70,10 @@ covers the finding in this repository, and says so plainly where that test or ru
      - Model and transistor loops started from different states, so their windows could differ by more than 0.02.
      - major
      - The agreement bench starts the model at cycle 32 from the transistor run's x1 and x2.
-     - Not covered yet. The model and the agreement bench are not built, and stand in ``signoff/pending``.
+     - ``model_agreement`` row (``agreement`` bench) at every corner and input. Each run characterises the blocks
+       at its corner, runs the modulator deck and starts the model at cycle 32 from the run's x1 and x2, without
+       noise, over the same 256 cycles. ``tests/test_agreement.py`` checks that the ideal model follows the ideal
+       loop bit for bit from given states.
    * - R9
      - Long delay chains made a 288-cycle run take 8 to 18 CPU minutes.
      - major
@@ -85,7 +88,9 @@ covers the finding in this repository, and says so plainly where that test or ru
      - The decimator flagged partly filled windows as valid after reset.
      - minor
      - valid stays low for the first two word slots.
-     - Not covered yet. The decimator is not built, and stands in ``signoff/pending``.
+     - ``decimator_reset`` row: the Icarus reset test resets at the start and mid-run, fails on any unknown bit of
+       data and valid, and checks that valid stays low for 64 clk cycles after each reset. The ``decimator_bench``
+       row compares the first valid word and every later one with a numpy sinc3 of the same bits.
    * - R12
      - Frozen-phase benches had no dc operating point, and ngspice fell back to a transient one without saying so.
      - minor

@@ -5,7 +5,8 @@ differential switched-capacitor delta-sigma modulator running from the 32.768 kH
 ratio of 64 for a 250 Hz band. Both integrators use a symmetrical current-mirror OTA whose tail current follows the
 absolute differential input. The OTA idles at a few tens of nanoamps and boosts its tail for the first microseconds
 after each charge transfer, so the integrators settle inside a phase at a quiescent current that could not slew the
-step alone. A sinc3 decimator, not built yet, will turn the bitstream into 16-bit words at 1024 S/s.
+step alone. A sinc3 decimator turns the bitstream into 16-bit words at 1024 S/s. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 The first integrator's core (the OTA with its adaptive bias, and its switched-capacitor CMFB) is drawn in Magic,
 and every testbench simulates both OTAs from its extracted netlist. The other blocks are simulated from their
@@ -120,12 +121,14 @@ Known open points that no row catches yet:
 | `design/xschem/` | leaf cells as xschem schematics drawn by topology: bias, ota, cmfb, sc_int1, sc_int2, comparator, clkgen |
 | `design/spice/honedslew.sp` | the level above in hand-written SPICE: ota_core (ota and cmfb joined through vctrl and vtrim), the modulator core and macro, with estimated wire loads between blocks |
 | `design/layout/ota_core.tcl` | the Magic script that draws the ota and cmfb cells; `make layout` writes them into `build/layout/` |
-| `benches/` | ngspice testbenches: modulator, settling, stability, noise, the OTA1 offset draw, and the core's own stability deck |
-| `python/honedslew/` | the measurements that the benches' post scripts make, with tests in `tests/` |
+| `design/rtl/honedslew_sinc3.sv` | the sinc3 decimator in SystemVerilog |
+| `benches/` | ngspice testbenches: modulator, settling, stability, noise, the OTA1 offset draw, and the core's own stability deck; `benches/characterise/` holds the block decks behind the model's parameters, and `benches/decimator/` the decimator's testbenches |
+| `python/honedslew/` | the measurements that the benches' post scripts make, the characterisation, the behavioural model (`model.py`), its SNDR bench, the agreement bench and the decimator bench, with tests in `tests/` |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the decimator on sky130hd |
 | `signoff/` | the sign-off configurations (`honedslew.toml` for the modulator, `ota_core.toml` for the drawn core), their locked limits and the list of open items (`signoff/pending`) |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | the datasheet with its generated tables and plots, the design review table, design notes and the layout picture |
 | `runs/` | recorded runs made outside CI, misses included, and the attempts on unmet rows |
-| `tools/` | scripts and the crossing configuration behind the recorded runs, and the layout picture script |
+| `tools/` | scripts and the crossing configuration behind the recorded runs, the layout picture script and the datasheet generator |
 | `tests/faults/` | the planted faults, patches that the fault check applies to a copy |
 
 ## Layout
@@ -144,7 +147,10 @@ simulates them from their extracted netlists (ota 679 fF and cmfb 62 fF of wirin
 
 `make` netlists every schematic into `build/`, draws the layout and runs the modulator testbench at the typical
 corner for all three inputs, printing its figures. `make test` runs everything that CI runs: the Python tests and
-`signoff run` on each configuration in `signoff/`. These targets record longer runs in `runs/`, outside CI:
+`signoff run` on each configuration in `signoff/`. `make model`, `make agreement` (input 0), `make decimator` and
+`make flow` run one bench at tt. `make datasheet LABEL="..."` writes the datasheet's tables and plots from the last
+`signoff run` of both configurations, and LABEL names that run in every table. These targets record longer runs in
+`runs/`, outside CI:
 
 | Target | Run |
 |---|---|
@@ -154,9 +160,9 @@ corner for all three inputs, printing its figures. `make test` runs everything t
 | `make converged` | the typical modulator runs at a tighter ngspice tolerance |
 | `make layout-png` | the layout picture in `doc/` |
 
-The project needs these tools on the path: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under
-`PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this design
-flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+The project needs these tools on the path: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator,
+Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`, Python 3 with
+numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 is listed in `signoff/pending`.
 
 ## Run times
