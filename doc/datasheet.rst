@@ -225,6 +225,9 @@ Limitations
 - The characterisation measures the comparator on nominal devices, so the model's offset is the nominal one. The
   comparator on its own decides inputs within a few millivolts of its threshold on the wrong side under trapezoidal
   integration, and correctly under Gear. The modulator testbench uses trapezoidal integration with xmu 0.4, and
-  its own rows count only decisions more than 5 mV on the wrong side.
+  its own rows count only decisions more than 5 mV on the wrong side. One modulator run repeated with Gear (tt,
+  input 0.5) gives the same bitstream mean with its states inside the ideal loop's range. The other cases have not
+  been repeated.
+- CI takes 166 CPU minutes, over its budget of about 150.
 - Only the first integrator's core is drawn. The other blocks are simulated from their schematics with estimated
   wire loads.

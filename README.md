@@ -27,11 +27,13 @@ The mean of 2 bs - 1 equals the input over full scale (0.6 V differential peak).
 ## Results
 
 The extracted figures below are from the `signoff run signoff/honedslew.toml` and `signoff run
-signoff/ota_core.toml` of one `.ci/run` on a clean clone of this revision, which simulates ota
-and cmfb from their extracted layout and the other blocks from their schematics. The schematic figures are from
-`signoff sim ... --schematic` on the same revision, for every bench at the three corners on nominal devices. Each figure is the worst over the corners, inputs and draws of its row. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The last line of the sign-off run is SIGNOFF OPEN: every unmet row
-and every part not built yet is listed in `signoff/pending`.
+signoff/ota_core.toml` of one `.ci/run` on a clean clone of revision 3ec4741 (later commits changed documents
+and the list of open items only). It simulates ota and cmfb from their extracted layout and the other blocks from their schematics, and the
+model takes its parameters from the same netlists. The schematic figures are from `signoff sim ... --schematic` for
+every transistor bench at the three corners on nominal devices, run on the same circuits before the model landed.
+Each figure is the worst over the corners, inputs and draws of its row. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Both sign-off runs end SIGNOFF PASS. The stretch rows gate nothing, and the
+one that is missed, with every other open point, is listed in `signoff/pending`.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
@@ -50,7 +52,15 @@ and every part not built yet is listed in `signoff/pending`.
 | Common-mode phase margin, second integrator | at least 55 deg | 87.1 deg | tt | 88.0 deg | met |
 | Offset, untrimmed (stretch) | none | 1.05 and 1.36 mV | tt, input 0, the two draws | not run | printed |
 | Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 56.1 deg | ff_hot | 58.0 deg | met |
-| SNDR, model agreement, decimator, flow | | not built | | | open |
+| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 68.3 dB | ss_cold | not run | met |
+| SNDR advantage over a constant tail (model, stretch) | at least 15 dB | 14.8 dB | ff_hot (20.0 at tt, 26.2 at ss_cold) | not run | missed, printed |
+| SNDR at 65.536 kHz (model, stretch) | at least 62 dB | 75.9 dB | ff_hot | not run | met |
+| Model against transistor bitstream mean | at most 0.02 | 0.0078 | tt, input -0.5 | not run | met |
+| Decisions in the agreement runs (own row) | none | 0 | every corner and input | not run | met |
+| Decimator words against the numpy sinc3, Icarus and Verilator | no failure | 0 of 447 words in each | RTL | | met |
+| Unknown output bits after reset, Icarus | none | 0 over 2808 clock edges | RTL | | met |
+| Routing violations of the decimator | none | 0 | routed, sky130hd | | met |
+| Setup and hold slack of the decimator, slow and fast corners, 5 % derate | at least 0 ns | 10257 ns and 0.091 ns | routed, sky130hd | | met |
 
 The noise figure is the root sum of three terms at ff_hot: kT/C of Cs1, OTA white noise sampled at the end of p2 and
 folded into the band (from the white floor below the loop's crossover and the measured tau), and the OTA noise inside
@@ -90,9 +100,19 @@ run), beside the ideal loop of the architecture at its decisions:
 | 0 | -0.50 to 0.50 | -0.82 to 0.68 | -0.70 to 0.80 | -0.54 to 0.96 | -0.50 to 0.25 | -0.67 to 0.59 | -0.60 to 0.65 | -0.78 to 0.78 |
 | 0.5 | -0.25 to 1.25 | -0.18 to 1.32 | -0.19 to 1.32 | -0.27 to 1.23 | -0.50 to 0.75 | -0.45 to 0.94 | -0.46 to 0.95 | -0.41 to 1.05 |
 
-The transistor loops reach about 0.2 to 0.6 of full scale beyond the ideal one, most at ff_hot, because the
-integrators leak through the OTAs' finite gain and the comparator decides at its own offset. Before the comparator
-was reworked, x1 reached -1.72 and x2 -1.98 at tt and input -0.5.
+The transistor loops reach about 0.2 to 0.6 of full scale beyond the ideal one, most at ff_hot. The integrators
+leak through the OTAs' finite gain and the comparator decides at its own offset, but part of the excess comes from
+the simulator. One run with Gear integration in place of the testbench's trapezoidal integration with xmu 0.4 (tt,
+input 0.5, 936 CPU seconds) stays inside the ideal range, with x1 from -0.14 to 1.13 and x2 from -0.41 to 0.70,
+the same bitstream mean and an offset of -0.13 mV. Before the comparator was reworked, x1 reached -1.72 and x2
+-1.98 at tt and input -0.5.
+
+The behavioural model takes its parameters from the blocks at each corner (the extracted core and the schematics
+of the other blocks) and gives 68.3 to 68.8 dB of SNDR at -6 dBFS, limited by slew rate more than by dc gain. Started
+from a transistor run's states at cycle 32, its bitstream mean agrees with the transistors' within 0.0078 at every
+corner and input. The sinc3 decimator passes its Icarus and Verilator testbenches and its reset test, and routes on
+sky130hd with positive slack at both corners. The datasheet has the model's parameters, its plots and every row at
+every corner.
 
 Known open points that no row catches yet:
 
@@ -101,6 +121,9 @@ Known open points that no row catches yet:
 - At the crossings of the specification's ranges (`make crossings`, `runs/crossings.log`) the first integrator
   misses the settling row at high supply with the capacitors high, and its phase margin at ss and 0 C with the
   passives low. See `signoff/pending`.
+- The comparator alone decides inputs within 3 mV of its threshold on the wrong side under trapezoidal
+  integration. Only the one modulator run above has been repeated with Gear.
+- CI took 166 CPU minutes, over its budget of about 150 (run times below).
 
 ## Ports
 
@@ -167,25 +190,28 @@ is listed in `signoff/pending`.
 
 ## Run times
 
-CPU time of each 288-cycle modulator run, from ngspice's own figure in its log (extracted core, 8-core machine):
+CPU time of each 288-cycle modulator run, from ngspice's own figure in its log (extracted core, 8-core machine). The
+agreement bench runs the same deck at the three corners, after a characterisation of 6 to 17 CPU seconds.
 
-| Run | `make runtime`, two runs at a time | CI run, eight or more at a time |
-|---|---|---|
-| tt, inputs -0.5, 0, 0.5 | 212, 245, 216 s | 397, 398, 362 s |
-| ss_cold | 244, 233, 274 s | 388, 375, 343 s |
-| ff_hot | 233, 230, 235 s | 338, 370, 317 s |
-| tt, mismatch draw 1 | 225, 254, 225 s | 337, 317, 294 s |
-| tt, mismatch draw 2 | 260, 254, 219 s | 306, 323, 338 s |
+| Run | `make runtime`, two runs at a time | CI, modulator bench | CI, agreement bench |
+|---|---|---|---|
+| tt, inputs -0.5, 0, 0.5 | 212, 245, 216 s | 414, 387, 399 s | 366, 387, 376 s |
+| ss_cold | 244, 233, 274 s | 407, 430, 361 s | 385, 409, 369 s |
+| ff_hot | 233, 230, 235 s | 351, 314, 297 s | 355, 442, 458 s |
+| tt, mismatch draw 1 | 225, 254, 225 s | 259, 290, 307 s | |
+| tt, mismatch draw 2 | 260, 254, 219 s | 269, 304, 297 s | |
 
-Alone or two at a time, every long run is within the line of 5 CPU minutes (`runs/runtime.txt`). With eight or
-more runs sharing the cores in CI, the same runs take 294 to 398 CPU seconds, so the CPU time of a run grows by
-about half under full load. A run accepts about 24,000 time points and rejects 3,400 to 4,600.
+Alone or two at a time, every long run is within the line of 5 CPU minutes (`runs/runtime.txt`, recorded on the
+same circuits before the model landed). With eight or more runs sharing the cores in CI, the same runs take 259 to
+458 CPU seconds, so the CPU time of a run grows by half or more under full load. The 24 long runs take 144 of CI's
+166 CPU minutes. A run accepts about 24,000 time points and rejects 3,400 to 4,600.
 
 | Run | Figure | Made by |
 |---|---|---|
-| Whole `.ci/run` on a clean clone, 8 cores | 17 min 35 s wall, 95 CPU minutes; two more ngspice runs of `make converged` shared the machine | the CI run behind the results table |
-| `signoff run signoff/honedslew.toml` alone, `-j 6` | 15 min 0 s wall, 74 CPU minutes, with the planted fault | the revision before the testbench's xmu setting |
+| Whole `.ci/run` on a clean clone, 8 cores | 26 min 21 s wall, 166 CPU minutes, with the three planted faults; one more ngspice run (the Gear run above) shared the machine for its first 16 minutes | the CI run behind the results table |
+| `make signoff` in the working tree, 8 cores | 21 min 16 s wall, 140 CPU minutes | the same code before its commit |
 | `signoff run signoff/ota_core.toml` | 15 s wall, 23 CPU seconds, with the planted layout fault | |
 
 These are measurements, not timed tests. CI is held to about 150 CPU minutes, so that it also finishes well inside
-its limit on a machine of 2 cores.
+its limit of 120 minutes on a machine of 2 cores. The CI run above took 166, which would be about 85 minutes of wall
+time on 2 cores, and is listed in `signoff/pending`.
