@@ -71,9 +71,12 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration in signoff/, the locked limits files aside
+# Six jobs, because with eight long ngspice runs at once on this kind of machine each run takes half again as
+# much CPU time as with two, and CI is held to its CPU budget as well as its wall time.
+JOBS ?= 6
 signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	  echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 # RECORDED RUNS, OUTSIDE CI
 ota1-mismatch: netlists layout

@@ -168,7 +168,7 @@ def load_parameters(path):
 
 
 def ideal_parameters():
-    """Infinite gain and speed, no noise and no offset, with the capacitors of the architecture."""
+    """Infinite gain and speed, no noise and no offset, with the nominal capacitors of the integrators."""
     linear = Curve((-1.0, 0.0, 1.0), (1.0, 1.0, 1.0), (-1.0, 0.0, 1.0))
     ota = Ota(dc_gain=math.inf, output_resistance=math.inf, transconductance=math.inf, input_capacitance=0.0,
               output_capacitance=0.0, quiescent_tail=1.0, swing=math.inf, input_noise_density=0.0,
