@@ -1,6 +1,8 @@
 honedslew datasheet
 ===================
 
+.. include:: datasheet_run.rst
+
 honedslew is the always-on biopotential ADC of a wearable monitor in SKY130. It is a second-order, 1-bit, fully
 differential switched-capacitor delta-sigma modulator clocked at 32.768 kHz, followed by a sinc3 decimator that gives
 16-bit words at 1024 S/s. The signal band is 250 Hz and the oversampling ratio is 64. The analog part draws under
@@ -14,7 +16,7 @@ feedback factor.
 
 Every figure below names its source: the behavioural model, the schematic, or the extracted layout of the first
 integrator's core (ota and cmfb) with the other blocks on their schematics. The tables in this document are written
-by ``make datasheet`` from one ``signoff run`` of each configuration, named at the head of each table.
+by ``make datasheet`` from one ``signoff run`` of each configuration, |run|, and so are the plots.
 
 Block diagram
 -------------
@@ -164,20 +166,20 @@ constant-tail core, which slews fastest at ff_hot with the capacitors low and mi
 
 .. figure:: datasheet_spectrum.png
 
-   Model output spectrum at tt, -6 dBFS, Hann window.
+   Model output spectrum at tt, -6 dBFS, Hann window (|run|).
 
 .. figure:: datasheet_sndr_level.png
 
-   Model SNDR against input level at each corner.
+   Model SNDR against input level at each corner (|run|).
 
 .. figure:: datasheet_sndr_slew_gain.png
 
-   Model SNDR against slew rate (relative to the characterised boost curve) and against OTA dc gain.
+   Model SNDR against slew rate (relative to the characterised boost curve) and against OTA dc gain (|run|).
 
 .. figure:: datasheet_agreement.png
 
    Integrator states at each decision over the agreement window at tt, input 0: the transistor run (extracted core)
-   and the model started from its states at cycle 32.
+   and the model started from its states at cycle 32 (|run|).
 
 Decimator
 ---------
@@ -228,6 +230,5 @@ Limitations
   its own rows count only decisions more than 5 mV on the wrong side. One modulator run repeated with Gear (tt,
   input 0.5) gives the same bitstream mean with its states inside the ideal loop's range. The other cases have not
   been repeated.
-- CI takes 166 CPU minutes, over its budget of about 150.
 - Only the first integrator's core is drawn. The other blocks are simulated from their schematics with estimated
   wire loads.

@@ -235,8 +235,9 @@ Comparator decisions under trapezoidal integration
   ``option xmu=0.4`` (tt, input 0.5). Every decision lies at least 5.7 mV on its side of the run's threshold, the
   bitstream mean is the same, the offset is -0.13 mV against -0.28 mV, and the states stay inside the ideal loop's
   range (x1 up to 1.13 and x2 up to 0.70 of full scale, against 1.32 and 0.94 with trapezoidal integration). The
-  run took 936 CPU seconds, 2.3 times the trapezoidal run of CI, so sign-off keeps trapezoidal integration and the
-  other cases have not been repeated.
+  run took 936 CPU seconds, 2.3 times the same case's trapezoidal run (399 s) in the CI run of revision 3ec4741,
+  which shared the machine with it. Sign-off keeps trapezoidal integration, and the other cases have not been
+  repeated.
 
 Settling at the quiescent time constant
   The first cut of the model settled the linear part of each phase at the time constant of the quiescent tail

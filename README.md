@@ -27,7 +27,7 @@ The mean of 2 bs - 1 equals the input over full scale (0.6 V differential peak).
 ## Results
 
 The extracted figures below are from the `signoff run signoff/honedslew.toml` and `signoff run
-signoff/ota_core.toml` of one `.ci/run` on a clean clone of revision 3ec4741 (later commits changed documents
+signoff/ota_core.toml` of one `.ci/run` on a clean clone of revision 021c678 (later commits changed documents
 and the list of open items only). It simulates ota and cmfb from their extracted layout and the other blocks from their schematics, and the
 model takes its parameters from the same netlists. The schematic figures are from `signoff sim ... --schematic` for
 every transistor bench at the three corners on nominal devices, run on the same circuits before the model landed.
@@ -123,7 +123,6 @@ Known open points that no row catches yet:
   passives low. See `signoff/pending`.
 - The comparator alone decides inputs within 3 mV of its threshold on the wrong side under trapezoidal
   integration. Only the one modulator run above has been repeated with Gear.
-- CI took 166 CPU minutes, over its budget of about 150 (run times below).
 
 ## Ports
 
@@ -195,23 +194,23 @@ agreement bench runs the same deck at the three corners, after a characterisatio
 
 | Run | `make runtime`, two runs at a time | CI, modulator bench | CI, agreement bench |
 |---|---|---|---|
-| tt, inputs -0.5, 0, 0.5 | 212, 245, 216 s | 414, 387, 399 s | 366, 387, 376 s |
-| ss_cold | 244, 233, 274 s | 407, 430, 361 s | 385, 409, 369 s |
-| ff_hot | 233, 230, 235 s | 351, 314, 297 s | 355, 442, 458 s |
-| tt, mismatch draw 1 | 225, 254, 225 s | 259, 290, 307 s | |
-| tt, mismatch draw 2 | 260, 254, 219 s | 269, 304, 297 s | |
+| tt, inputs -0.5, 0, 0.5 | 212, 245, 216 s | 257, 266, 274 s | 277, 284, 264 s |
+| ss_cold | 244, 233, 274 s | 285, 286, 291 s | 278, 265, 247 s |
+| ff_hot | 233, 230, 235 s | 233, 274, 286 s | 272, 262, 246 s |
+| tt, mismatch draw 1 | 225, 254, 225 s | 283, 271, 235 s | |
+| tt, mismatch draw 2 | 260, 254, 219 s | 285, 261, 232 s | |
 
-Alone or two at a time, every long run is within the line of 5 CPU minutes (`runs/runtime.txt`, recorded on the
-same circuits before the model landed). With eight or more runs sharing the cores in CI, the same runs take 259 to
-458 CPU seconds, so the CPU time of a run grows by half or more under full load. The 24 long runs take 144 of CI's
-166 CPU minutes. A run accepts about 24,000 time points and rejects 3,400 to 4,600.
+Every long run is within the line of 5 CPU minutes, two at a time (`runs/runtime.txt`, recorded on the same
+circuits before the model landed) and in CI, where sign-off runs six jobs at once. The 24 long runs take 107 of CI's
+132 CPU minutes. A CI run of the same code with eight jobs took 259 to 458 CPU seconds a run and 166 CPU minutes in
+all, because the runs then share the machine's cores more closely. A run accepts about 24,000 time points and
+rejects 3,400 to 4,600.
 
 | Run | Figure | Made by |
 |---|---|---|
-| Whole `.ci/run` on a clean clone, 8 cores | 26 min 21 s wall, 166 CPU minutes, with the three planted faults; one more ngspice run (the Gear run above) shared the machine for its first 16 minutes | the CI run behind the results table |
-| `make signoff` in the working tree, 8 cores | 21 min 16 s wall, 140 CPU minutes | the same code before its commit |
+| Whole `.ci/run` on a clean clone, 8 cores, six sign-off jobs | 25 min 35 s wall, 132 CPU minutes, with the three planted faults | the CI run behind the results table (revision 021c678) |
+| Whole `.ci/run` on a clean clone, 8 cores, eight sign-off jobs | 26 min 21 s wall, 166 CPU minutes; one more ngspice run (the Gear run above) shared the machine for its first 16 minutes | revision 3ec4741 |
 | `signoff run signoff/ota_core.toml` | 15 s wall, 23 CPU seconds, with the planted layout fault | |
 
 These are measurements, not timed tests. CI is held to about 150 CPU minutes, so that it also finishes well inside
-its limit of 120 minutes on a machine of 2 cores. The CI run above took 166, which would be about 85 minutes of wall
-time on 2 cores, and is listed in `signoff/pending`.
+its limit of 120 minutes on a machine of 2 cores.
