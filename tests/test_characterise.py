@@ -1,6 +1,5 @@
 import json
 import math
-import os
 
 import numpy as np
 import pytest
@@ -8,7 +7,64 @@ import pytest
 from honedslew import characterise as ch
 from honedslew.waveform import MeasurementError
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+# An ac plot and a transient plot as ngspice writes them in ASCII, typed in for the reader
+TWO_PLOTS = """Title: two ac runs at one level each
+Date: none
+Command: ngspice-45
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	i(voutp1)	current
+	2	level	notype
+Values:
+ 0	1.000000000000000e+00,0.000000000000000e+00
+	3.000000000000000e-07,-2.000000000000000e-10
+	0.000000000000000e+00,0.000000000000000e+00
+
+ 1	1.000000000000000e+03,0.000000000000000e+00
+	3.000000000000000e-07,-1.000000000000000e-07
+	0.000000000000000e+00,0.000000000000000e+00
+
+Title: two ac runs at one level each
+Date: none
+Command: ngspice-45
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(q)	voltage
+Values:
+ 0	0.000000000000000e+00
+	0.000000000000000e+00
+ 1	1.000000000000000e-09
+	9.000000000000000e-01
+ 2	2.000000000000000e-09
+	1.800000000000000e+00
+"""
+
+# The same ac plot cut off inside its values
+TRUNCATED = """Title: two ac runs at one level each
+Date: none
+Command: ngspice-45
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	i(voutp1)	current
+	2	level	notype
+Values:
+ 0	1.000000000000000e+00,0.000000000000000e+00
+	3.000000000000000e-07,-2.000000000000000e-10
+	0.000000000000000e+00,0.000000000000000e+00
+
+"""
 
 
 def ac_plot(frequencies, **vectors):
@@ -39,8 +95,9 @@ def write_raw(path, plots):
 
 # RAW FILES
 
-def test_raw_reader_on_two_plots():
-    ac, transient = ch.read_raw(os.path.join(CASES, "characterise_two_plots.raw"))
+def test_raw_reader_on_two_plots(tmp_path):
+    (tmp_path / "two_plots.raw").write_text(TWO_PLOTS)
+    ac, transient = ch.read_raw(tmp_path / "two_plots.raw")
     assert ac["frequency"].real.tolist() == [1.0, 1e3]
     assert ac["i(voutp1)"][1] == pytest.approx(3e-7 - 1e-7j)
     assert ch.vector(ac, "voutp1")[0] == pytest.approx(3e-7 - 2e-10j)
@@ -48,9 +105,10 @@ def test_raw_reader_on_two_plots():
     assert not np.iscomplexobj(transient["time"])
 
 
-def test_raw_reader_fails_on_truncated_file():
+def test_raw_reader_fails_on_truncated_file(tmp_path):
+    (tmp_path / "truncated.raw").write_text(TRUNCATED)
     with pytest.raises(MeasurementError, match="unreadable"):
-        ch.read_raw(os.path.join(CASES, "characterise_truncated.raw"))
+        ch.read_raw(tmp_path / "truncated.raw")
 
 
 def test_raw_reader_fails_on_missing_file(tmp_path):
