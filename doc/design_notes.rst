@@ -251,6 +251,13 @@ Conventions of the parameter file
   swing. The model's time constants were half the loop's and its clip twice the swing. The model now reads them as
   written, and the bench prints 2 gm r_out / A for each OTA, which is 1 when the three agree.
 
+CPU time of CI with the agreement runs
+  With the agreement bench's nine runs, CI on a clean clone took 166 CPU minutes against its budget of about 150,
+  with sign-off running eight jobs. Each 288-cycle run took 259 to 458 CPU seconds, against 212 to 274 two at a
+  time, because the runs share the machine's cores more closely when eight run at once. ``make signoff`` now runs
+  six jobs. CI then took 132 CPU minutes and 25 min 35 s of wall time, with every long run between 232 and 291 CPU
+  seconds.
+
 Standard cell of the testbench in a command bench
   The agreement bench builds the modulator deck itself, and ngspice refused it because the flip-flop that loads bs
   (sky130_fd_sc_hd__dfxtp_1) is placed by the testbench, and signoff's netlist for a command holds only the listed

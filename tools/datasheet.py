@@ -19,6 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from honedslew.waveform import MeasurementError, logged_value  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGURATIONS = (("honedslew", "signoff/honedslew.toml"), ("ota_core", "signoff/ota_core.toml"))
 BLOCKS = (("ota1", "OTA1 with its CMFB and adaptive bias"), ("ota2", "OTA2 with its CMFB and adaptive bias"),
@@ -84,13 +86,9 @@ def read_csv_columns(path, names):
 
 def logged(path, name):
     try:
-        with open(path, errors="replace") as handle:
-            found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", handle.read())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such log") from None
-    if not found:
-        raise DatasheetError(f"{path}: no line '{name} = number'")
-    return float(found[-1])
+        return logged_value(path, name)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def run_folder(run, config, bench, name):

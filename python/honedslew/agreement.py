@@ -3,11 +3,11 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from . import characterise
 from .model import ParameterError, load_parameters, simulate
 from .modulator import FULL_SCALE, START_CYCLES, WINDOW_CYCLES, COLUMNS, bitstream_mean, figures
 from .waveform import MeasurementError, read_wrdata
@@ -85,19 +85,11 @@ def mean_difference(model_bits, transistor_bits):
 
 
 def run_deck(folder, deck_text):
-    path = os.path.join(folder, "modulator.sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(folder, "modulator.sp"), "w") as handle:
         handle.write(deck_text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    with open(os.path.join(folder, "modulator.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode}, see {folder}/modulator.log")
-    with open(os.path.join(folder, "modulator.log"), errors="replace") as handle:
-        for line in handle:
-            if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
-                raise MeasurementError(f"ngspice: {line.strip()} (see {folder}/modulator.log)")
+    characterise.run_deck(folder, "modulator")
 
 
 def main(argv=None):

@@ -55,7 +55,7 @@ one that is missed, with every other open point, is listed in `signoff/pending`.
 | SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 68.3 dB | ss_cold | not run | met |
 | SNDR advantage over a constant tail (model, stretch) | at least 15 dB | 14.8 dB | ff_hot (20.0 at tt, 26.2 at ss_cold) | not run | missed, printed |
 | SNDR at 65.536 kHz (model, stretch) | at least 62 dB | 75.9 dB | ff_hot | not run | met |
-| Model against transistor bitstream mean | at most 0.02 | 0.0078 | tt, input -0.5 | not run | met |
+| Model against transistor bitstream mean (model against the extracted core) | at most 0.02 | 0.0078 | tt, input -0.5 | not run | met |
 | Decisions in the agreement runs (own row) | none | 0 | every corner and input | not run | met |
 | Decimator words against the numpy sinc3, Icarus and Verilator | no failure | 0 of 447 words in each | RTL | | met |
 | Unknown output bits after reset, Icarus | none | 0 over 2808 clock edges | RTL | | met |
