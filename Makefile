@@ -71,9 +71,9 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration in signoff/, the locked limits files aside
-# Six jobs, because with eight long ngspice runs at once on this kind of machine each run takes half again as
-# much CPU time as with two, and CI is held to its CPU budget as well as its wall time.
-JOBS ?= 6
+# One job a core, at most six. With more long ngspice runs than cores each run waits on another and outlasts
+# signoff's patience, and with eight at once on 8 cores each run takes half again as much CPU time as with two.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
