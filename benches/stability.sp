@@ -145,14 +145,14 @@ foreach hold 1 0
 
     alter @vdm1p[acmag]=0.5
     alter @vdm1n[acmag]=0.5
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let loop = -(v(sum1p)-v(sum1n))/(v(gate1p)-v(gate1n))
     wrdata int1_{$phase}_{$mode}_v.dat loop
     alter @vdm1p[acmag]=0
     alter @vdm1n[acmag]=0
     alter @idm1p[acmag]=0.5
     alter @idm1n[acmag]=0.5
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let returned = i(vdm1n)-i(vdm1p)
     let loop = -returned/(1+returned)
     wrdata int1_{$phase}_{$mode}_i.dat loop
@@ -161,14 +161,14 @@ foreach hold 1 0
 
     alter @vdm2p[acmag]=0.5
     alter @vdm2n[acmag]=0.5
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let loop = -(v(sum2p)-v(sum2n))/(v(gate2p)-v(gate2n))
     wrdata int2_{$phase}_{$mode}_v.dat loop
     alter @vdm2p[acmag]=0
     alter @vdm2n[acmag]=0
     alter @idm2p[acmag]=0.5
     alter @idm2n[acmag]=0.5
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let returned = i(vdm2n)-i(vdm2p)
     let loop = -returned/(1+returned)
     wrdata int2_{$phase}_{$mode}_i.dat loop
@@ -176,24 +176,24 @@ foreach hold 1 0
     alter @idm2n[acmag]=0
 
     alter @vcm1[acmag]=1
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let loop = -v(creturn1)/v(cforward1)
     wrdata cm1_{$phase}_{$mode}_v.dat loop
     alter @vcm1[acmag]=0
     alter @icm1[acmag]=1
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let returned = -i(vcm1)
     let loop = -returned/(1+returned)
     wrdata cm1_{$phase}_{$mode}_i.dat loop
     alter @icm1[acmag]=0
 
     alter @vcm2[acmag]=1
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let loop = -v(creturn2)/v(cforward2)
     wrdata cm2_{$phase}_{$mode}_v.dat loop
     alter @vcm2[acmag]=0
     alter @icm2[acmag]=1
-    ac dec 20 1 1G
+    ac dec 20 1 100Meg
     let returned = -i(vcm2)
     let loop = -returned/(1+returned)
     wrdata cm2_{$phase}_{$mode}_i.dat loop

@@ -64,11 +64,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -160 0 0 {name=MCB L=0.5 W=20 nf=1 mult=
 C {devices/lab_pin.sym} -360 -160 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -400 -160 0 0 {name=l11 lab=vtrim}
 T {cascode, 0.2 V under it} -350 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=7 W=1.77 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -40 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} -400 -40 0 0 {name=l13 lab=xb}
-T {fixed 7/8 of sink, two fingers as drawn
-W trimmed for balance on the extracted core} -420 60 0 0 0.2 0.2 {}
+T {fixed half of sink, two fingers
+with the steered half, matches MNXB} -420 60 0 0 0.2 0.2 {}
 N -360 -370 -360 -280 {}
 N -360 -280 -360 -190 {}
 N -360 -280 -300 -280 {}
@@ -80,11 +80,11 @@ C {devices/lab_pin.sym} -560 -160 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -600 -160 0 0 {name=l16 lab=vctrl}
 T {cmfb steering
 lvt for headroom} -550 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=7 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -40 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -600 -40 0 0 {name=l18 lab=xb}
-T {steered 1/4
-half kept} -620 60 0 0 0.2 0.2 {}
+T {steered half of sink
+CMFB range about 33 %} -620 60 0 0 0.2 0.2 {}
 N -560 -190 -560 -280 {}
 N -560 -280 -360 -280 {}
 N -560 -130 -560 -100 {}
@@ -144,11 +144,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=MCA L=0.5 W=20 nf=1 mult=1
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 400 -160 0 1 {name=l34 lab=vtrim}
 T {cascode, 0.2 V under it} 240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=7 W=1.77 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -40 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 -40 0 1 {name=l36 lab=xa}
-T {fixed 7/8 of sink, two fingers as drawn
-W trimmed for balance on the extracted core} 300 60 0 0 0.2 0.2 {}
+T {fixed half of sink, two fingers
+with the steered half, matches MNXB} 300 60 0 0 0.2 0.2 {}
 N 360 -370 360 -280 {}
 N 360 -280 360 -190 {}
 N 360 -280 300 -280 {}
@@ -160,11 +160,11 @@ C {devices/lab_pin.sym} 560 -160 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 600 -160 0 1 {name=l39 lab=vctrl}
 T {cmfb steering
 lvt for headroom} 470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=7 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 600 -40 0 1 {name=l41 lab=xa}
-T {steered 1/4
-half kept} 540 60 0 0 0.2 0.2 {}
+T {steered half of sink
+CMFB range about 33 %} 540 60 0 0 0.2 0.2 {}
 N 560 -190 560 -280 {}
 N 560 -280 360 -280 {}
 N 560 -130 560 -100 {}
@@ -279,12 +279,13 @@ N -1240 -40 -1240 -100 {}
 N -1240 -100 -1320 -100 {}
 N -1320 -10 -1320 40 {}
 T {boost diode} -1340 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1160 -40 0 0 {name=MBOA[7:0] L=0.25 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1160 -40 0 0 {name=MBOA[15:0] L=0.25 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1140 -40 0 1 {name=l69 lab=vss}
 N -1140 -70 -1140 -120 {}
 C {devices/lab_pin.sym} -1140 -120 0 1 {name=l70 lab=tail}
 N -1140 -10 -1140 40 {}
-T {boost x 8
+T {boost x 16, the slew ends by 3 us
+more costs p2 margin at ff_hot
 short for a light gate} -1200 60 0 0 0.2 0.2 {}
 T {SENSE B, EXCESS OF INN OVER INP} 1300 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -400 0 0 {name=MPB L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -369,12 +370,12 @@ N 1240 -40 1240 -100 {}
 N 1240 -100 1320 -100 {}
 N 1320 -10 1320 40 {}
 T {boost diode} 1260 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -40 0 1 {name=MBOB[7:0] L=0.25 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -40 0 1 {name=MBOB[15:0] L=0.25 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -40 0 0 {name=l90 lab=vss}
 N 1140 -70 1140 -120 {}
 C {devices/lab_pin.sym} 1140 -120 0 0 {name=l91 lab=tail}
 N 1140 -10 1140 40 {}
-T {boost x 8
+T {boost x 16
 short for a light gate} 1080 60 0 0 0.2 0.2 {}
 T {TRIM BIAS REPLICA} 60 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 200 0 1 {name=MR1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -426,3 +427,28 @@ C {devices/lab_pin.sym} 1380 170 0 0 {name=l205 lab=yb}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 1380 230 0 0 {name=l207 lab=vss}
 T {boost gate} 1300 260 0 0 0.2 0.2 {}
+T {SENSE RESET IN P1} -1760 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 200 0 0 {name=MSXA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1720 200 0 0 {name=l300 lab=p1}
+C {devices/lab_pin.sym} -1680 170 0 1 {name=l301 lab=xas}
+C {devices/lab_pin.sym} -1680 200 0 1 {name=l302 lab=vss}
+C {devices/lab_pin.sym} -1680 230 0 1 {name=l303 lab=kxa}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 330 0 0 {name=MKXA L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1720 330 0 0 {name=l304 lab=ib}
+C {devices/lab_pin.sym} -1680 300 0 1 {name=l305 lab=kxa}
+C {devices/lab_pin.sym} -1680 330 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} -1680 360 0 1 {name=l307 lab=vss}
+T {1 nA through MDA in p1 only
+xas starts every p2 at the edge of conduction
+whatever the previous phase left} -1940 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 1 {name=MSXB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 200 0 1 {name=l308 lab=p1}
+C {devices/lab_pin.sym} 1680 170 0 0 {name=l309 lab=xbs}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l310 lab=vss}
+C {devices/lab_pin.sym} 1680 230 0 0 {name=l311 lab=kxb}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 330 0 1 {name=MKXB L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 330 0 1 {name=l312 lab=ib}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l313 lab=kxb}
+C {devices/lab_pin.sym} 1680 330 0 0 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 1680 360 0 0 {name=l315 lab=vss}
+T {same for xbs} 1600 400 0 0 0.2 0.2 {}

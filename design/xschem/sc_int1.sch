@@ -166,3 +166,40 @@ N 700 600 760 600 {}
 N 700 600 700 570 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 540 2 0 {name=CLN model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 510 0 0 {name=l52 lab=vss}
+
+T {HOLD-PHASE LOAD, P SIDE} 860 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -20 3 1 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 60 1 1 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -40 0 0 {name=l201 lab=p1}
+C {devices/lab_pin.sym} 900 80 0 0 {name=l202 lab=p1b}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 900 40 0 0 {name=l204 lab=vdd}
+N 870 0 870 40 {}
+N 930 0 930 40 {}
+C {devices/lab_pin.sym} 870 0 0 0 {name=l205 lab=sump}
+N 930 0 990 0 {}
+N 990 0 990 30 {}
+C {devices/lab_wire.sym} 960 0 0 0 {name=l206 lab=holdp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 990 60 0 0 {name=CHP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 990 90 0 0 {name=l207 lab=vss}
+T {0.4 pF on the summing node in p1 only
+lowers the hold-phase feedback factor
+floats in p2, so it adds no offset} 1020 40 0 0 0.2 0.2 {}
+T {HOLD-PHASE LOAD, N SIDE} 860 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 580 3 1 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 660 1 1 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 560 0 0 {name=l261 lab=p1}
+C {devices/lab_pin.sym} 900 680 0 0 {name=l262 lab=p1b}
+C {devices/lab_pin.sym} 900 600 0 0 {name=l263 lab=vss}
+C {devices/lab_pin.sym} 900 640 0 0 {name=l264 lab=vdd}
+N 870 600 870 640 {}
+N 930 600 930 640 {}
+C {devices/lab_pin.sym} 870 600 0 0 {name=l265 lab=sumn}
+N 930 600 990 600 {}
+N 990 600 990 630 {}
+C {devices/lab_wire.sym} 960 600 0 0 {name=l266 lab=holdn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 990 660 0 0 {name=CHN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 990 690 0 0 {name=l267 lab=vss}
+T {0.4 pF on the summing node in p1 only
+lowers the hold-phase feedback factor
+floats in p2, so it adds no offset} 1020 640 0 0 0.2 0.2 {}
