@@ -60,10 +60,11 @@ N -200 -80 -100 -80 {}
 N -100 -80 -100 -40 {}
 N -200 -80 -260 -80 {}
 T {ib diode, 5 nA} -260 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -160 0 0 {name=MCB L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -160 0 0 {name=MCB L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -360 -160 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -400 -160 0 0 {name=l11 lab=vtrim}
-T {cascode, 0.2 V under it} -350 -230 0 0 0.2 0.2 {}
+T {cascode, 0.2 V under it at idle
+W 40 keeps 77 mV at the boost peak, ss_cold} -350 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -40 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} -400 -40 0 0 {name=l13 lab=xb}
@@ -98,7 +99,7 @@ T {dump to vdd} -710 -250 0 0 0.2 0.2 {}
 N -720 -190 -720 -460 {}
 N -720 -130 -720 -100 {}
 N -720 -100 -560 -100 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 -160 0 0 {name=MXCA L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 -160 0 0 {name=MXCA L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -940 -160 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} -980 -160 0 0 {name=l23 lab=vtrim}
 T {matches sink vds} -1050 -250 0 0 0.2 0.2 {}
@@ -140,10 +141,10 @@ C {devices/lab_pin.sym} 140 -160 0 0 {name=l32 lab=vss}
 N 180 -160 240 -160 {}
 T {28 um2, offset} 50 -230 0 0 0.2 0.2 {}
 N 140 -130 140 -100 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=MCA L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=MCA L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 400 -160 0 1 {name=l34 lab=vtrim}
-T {cascode, 0.2 V under it} 240 -230 0 0 0.2 0.2 {}
+T {cascode, as MCB} 240 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -40 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 -40 0 1 {name=l36 lab=xa}
@@ -178,7 +179,7 @@ T {dump to vdd} 650 -250 0 0 0.2 0.2 {}
 N 720 -190 720 -460 {}
 N 720 -130 720 -100 {}
 N 720 -100 560 -100 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -160 0 1 {name=MXCB L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -160 0 1 {name=MXCB L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 980 -160 0 1 {name=l46 lab=vtrim}
 T {matches sink vds} 950 -250 0 0 0.2 0.2 {}
