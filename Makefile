@@ -26,14 +26,17 @@ build/xschem/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sym) $(wild
 	@test -s $@ || { echo "error: xschem wrote no $@"; exit 1; }
 
 # LAYOUT
-# Magic exits 0 after an error in a script named on its command line, so the script is sourced
+# Magic exits 0 after an error in a script named on its command line, so the scripts are sourced
 # inside a catch from standard input, and each GDS must be written afresh.
+LAYOUT_SCRIPTS := design/layout/ota.tcl design/layout/cmfb.tcl
+
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: design/layout/ota_core.tcl
+$(LAYOUTS) &: $(LAYOUT_SCRIPTS) design/layout/drawing.tcl
 	@mkdir -p build/layout
 	@rm -f $(LAYOUTS)
-	@echo 'if {[catch {source design/layout/ota_core.tcl} message]} {puts stderr "error: $$message"; exit 1}' | \
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "if {[catch {source $$script} message]} {puts stderr \"error: \$$message\"; exit 1}"; done | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 || \
 	  { grep -h '^error' build/layout/magic.log; echo "error: Magic failed, see build/layout/magic.log"; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "error: Magic wrote no $$gds"; exit 1; }; done

@@ -1,0 +1,141 @@
+source design/layout/drawing.tcl
+start ota
+
+# DEVICE TABLE, ONE DRAWN UNIT A LINE
+#   name   model          W     L    nf  drain  gate   source
+# input pair, four units a side
+dev M1A    nfet_01v8      1     7    1   da     inp    tail
+dev M1B    nfet_01v8      1     7    1   db     inn    tail
+# loads and mirrors, two units each
+dev MPDA   pfet_01v8      3.5   4    1   da     da     vdd
+dev MPOA   pfet_01v8      3.5   4    1   outp   da     vdd
+dev MPXA   pfet_01v8      3.5   4    1   xa     da     vdd
+dev MPDB   pfet_01v8      3.5   4    1   db     db     vdd
+dev MPOB   pfet_01v8      3.5   4    1   outn   db     vdd
+dev MPXB   pfet_01v8      3.5   4    1   xb     db     vdd
+# cross mirrors and CMFB sinks, two units each
+dev MNXA   nfet_01v8      2     7    1   ka     xa     vss
+dev MNMA   nfet_01v8      1.77  7    1   ma     xa     vss
+dev MNSA   nfet_01v8      0.5   7    1   sa     xa     vss
+dev MNXB   nfet_01v8      2     7    1   kb     xb     vss
+dev MNMB   nfet_01v8      1.77  7    1   mb     xb     vss
+dev MNSB   nfet_01v8      0.5   7    1   sb     xb     vss
+# cascodes and CMFB steering, two units each
+dev MXCA   nfet_01v8_lvt  5     0.5  2   xa     vtrim  ka
+dev MCA    nfet_01v8_lvt  5     0.5  2   outn   vtrim  ma
+dev MSCA   nfet_01v8_lvt  2.5   0.5  1   outn   vctrl  sa
+dev MSTA   nfet_01v8_lvt  2.5   0.5  1   vdd    vtrim  sa
+dev MXCB   nfet_01v8_lvt  5     0.5  2   xb     vtrim  kb
+dev MCB    nfet_01v8_lvt  5     0.5  2   outp   vtrim  mb
+dev MSCB   nfet_01v8_lvt  2.5   0.5  1   outp   vctrl  sb
+dev MSTB   nfet_01v8_lvt  2.5   0.5  1   vdd    vtrim  sb
+# bias mirror, every unit
+dev MB     nfet_01v8      1     8    1   ib     ib     vss
+dev MT     nfet_01v8      2     8    1   tail   ib     vss
+dev MSAT   nfet_01v8      2     8    1   ta     ib     vss
+dev MSBT   nfet_01v8      2     8    1   tb     ib     vss
+# sensing pairs and their loads
+dev MA1    nfet_01v8      2     6    1   xas    inp    ta
+dev MA2    nfet_01v8      2     6    1   pa     inn    ta
+dev MB1    nfet_01v8      2     6    1   xbs    inn    tb
+dev MB2    nfet_01v8      2     6    1   pb     inp    tb
+dev MPA    pfet_01v8      3     4    1   pa     pa     vdd
+dev MPAM   pfet_01v8      3     4    1   xas    pa     vdd
+dev MPB    pfet_01v8      3     4    1   pb     pb     vdd
+dev MPBM   pfet_01v8      3     4    1   xbs    pb     vdd
+# trim bias replica
+dev MR0    nfet_01v8      0.42  8    1   r1     ib     vss
+dev MR1    pfet_01v8      1     4    1   r1     r1     vdd
+dev MR2    pfet_01v8      1.5   4    1   vtrim  r1     vdd
+dev MR3    nfet_01v8      0.42  15   1   vtrim  vtrim  vss
+# boost path
+dev MKA    nfet_01v8      0.42  8    1   pa     ib     vss
+dev MKB    nfet_01v8      0.42  8    1   pb     ib     vss
+dev MDA    pfet_01v8      0.42  0.5  1   xas    xas    vdd
+dev MDOA   pfet_01v8      0.42  0.5  1   ya     xas    vdd
+dev MDB    pfet_01v8      0.42  0.5  1   xbs    xbs    vdd
+dev MDOB   pfet_01v8      0.42  0.5  1   yb     xbs    vdd
+dev MBDA   nfet_01v8      0.6   0.25 1   ya     ya     vss
+dev MBOA   nfet_01v8      0.6   0.25 1   tail   ya     vss
+dev MBDB   nfet_01v8      0.6   0.25 1   yb     yb     vss
+dev MBOB   nfet_01v8      0.6   0.25 1   tail   yb     vss
+dev MGA    nfet_01v8      0.42  0.15 1   ya     p1     vss
+dev MGB    nfet_01v8      0.42  0.15 1   yb     p1     vss
+dev MOFFA  nfet_01v8      0.42  15   1   ya     ib     vss
+dev MOFFB  nfet_01v8      0.42  15   1   yb     ib     vss
+
+# FLOORPLAN, TOP TO BOTTOM
+# Each matched group is two rows, the A units left of centre in the upper row and right of it in
+# the lower one. The input quad sits right under the loads, so that da and db stay short.
+channel s0 {outp xa da vdd db xb outn}
+row ptop down 0 s0 gp {- MPOA MPXA MPDA MPDB MPXB MPOB -}
+next
+channel gp {da db}
+row pbot up 0 s1 gp {- MPOB MPXB MPDB MPDA MPXA MPOA -}
+next
+channel s1 {outn xb vdd xa outp - db da - tail vss pa xas ta tb xbs pb}
+row quadtop down 0 s1 g4 {- M1A M1B M1B M1A -}
+row sensea down {left quadtop} s1 g4 {- MA2 MA1 -}
+row senseb down {right quadtop} s1 g4 {- MB1 MB2 -}
+next
+channel g4 {inp vss inn}
+row quadbottom up 0 s5 g4 {- M1B M1A M1A M1B -}
+next
+channel s5 {da db tail vss - outp xa ka ma sa vdd sb mb kb xb outn}
+row casctop down 0 s5 gc {- MXCA MCA MSCA MSTA MSTB MSCB MCB MXCB -}
+next
+channel gc {vtrim vctrl}
+row cascbot up 0 s6 gc {- MXCB MCB MSCB MSTB MSTA MSCA MCA MXCA -}
+next
+channel s6 {outn xb vdd xa outp kb mb sb sa ma ka vss}
+row mirtop down 0 s6 gm {- MNSA MNMA MNXA MNXB MNMB MNSB -}
+next
+channel gm {xa xb}
+row mirbot up 0 s3 gm {- MNSB MNMB MNXB MNXA MNMA MNSA -}
+next
+channel s3 {sb mb kb ka ma sa vss - tail ib ta tb}
+row bias down 0 s3 g6 {- MSAT MSBT MT MT MB MT MB MT MT MSBT MSAT -}
+next
+channel g6 {ib vtrim ya p1 yb}
+row boost up 0 s7 g6 {- MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBDA MGA
+                        MGB MBDB MBOB MBOB MBOB MBOB MBOB MBOB MBOB MBOB -}
+row smalla up {left boost} s7 g6 {MOFFA MKA MR0}
+row smallb up {right boost} s7 g6 {MR3 MKB MOFFB}
+next
+channel s7 {tail vss pa pb r1 ya yb vtrim xas xbs vdd}
+# The short excess-mirror devices need a wider gap, or their drain risers come too close. They
+# set only the boost strength, so the row has no dummies.
+row boostp down 0 s7 g8 {MDOA MDOA MDA MDOA MDOB MDB MDOB MDOB} 1.1
+row sensepa down {left boostp} s7 g8 {- MPAM MPA MR1 -}
+row sensepb down {right boostp} s7 g8 {- MR2 MPB MPBM -}
+next
+channel g8 {xas pa r1 pb xbs}
+
+ring nwell {ptop pbot} s0
+ring psub {quadtop quadbottom} g4
+ring psub sensea g4
+ring psub senseb g4
+ring psub {casctop cascbot} s6
+ring psub {mirtop mirbot} s3
+ring psub bias s3
+ring psub {boost smalla smallb} s7
+ring nwell {boostp sensepa sensepb} s7
+
+# TRUNKS ON METAL3
+trunk tail [centre quadtop]
+pairs quadtop {da db xa xb outp outn ka kb ma mb sa sb}
+lanes ptop left {vdd}
+lanes sensea right {ta xas pa}
+lanes senseb left {tb xbs pb}
+lanes bias left {vss ib}
+lanes bias right {vtrim}
+pairs boost {ya yb r1 -}
+
+finish
+foreach {net channel} {vdd s0 vss s3 inp g4 inn g4 outp s5 outn s5 ib g6 vctrl gc vtrim gc p1 g6} {
+    pin $net $channel
+}
+foreach {net channel} {tail s5 ya g6 yb g6} {
+    pin $net $channel 0
+}
+save ota
