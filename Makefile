@@ -32,7 +32,7 @@ LAYOUT_SCRIPTS := design/layout/ota.tcl design/layout/cmfb.tcl
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(LAYOUT_SCRIPTS) design/layout/drawing.tcl
+$(LAYOUTS) &: $(LAYOUT_SCRIPTS) design/layout/drawing.tcl design/layout/check.tcl
 	@mkdir -p build/layout
 	@rm -f $(LAYOUTS)
 	@for script in $(LAYOUT_SCRIPTS); do \
@@ -40,6 +40,12 @@ $(LAYOUTS) &: $(LAYOUT_SCRIPTS) design/layout/drawing.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 || \
 	  { grep -h '^error' build/layout/magic.log; echo "error: Magic failed, see build/layout/magic.log"; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "error: Magic wrote no $$gds"; exit 1; }; done
+	@echo 'set cells {ota cmfb}; if {[catch {source ../../design/layout/check.tcl} message]} {puts stderr "error: $$message"; exit 1}' | \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) > check.log 2>&1) || \
+	  { grep -h '^error' build/layout/check.log; echo "error: see build/layout/check.log"; rm -f $(LAYOUTS); exit 1; }
+	@grep -h 'antenna violations$$' build/layout/check.log
+	@PYTHONPATH=python $(PYTHON) -m honedslew.wiring build/layout/ota.spice --inputs \
+	  --show sa:sb,xas:xbs,pa:pb,ta:tb,ya:yb || { rm -f $(LAYOUTS); exit 1; }
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd out=doc/ota_core_layout.png

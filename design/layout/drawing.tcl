@@ -45,6 +45,7 @@ proc start {cell} {
     set ::risers {}
     set ::trunks {}
     set ::rings {}
+    set ::shared {}
     set ::y 0.0
     set ::bottom 0.0
     set ::count 0
@@ -52,11 +53,15 @@ proc start {cell} {
 
 # CHANNELS
 # Tracks are listed top to bottom: nets of the row above first, nets of the row below last.
-# A "-" leaves a track empty, to keep two nets apart.
+# A "-" leaves a track empty, to keep two nets apart. Two nets joined by "|" share a track, the
+# first on the left, so that an A net and its B twin lie on one line as mirror images.
 proc channel {name nets} {
     set y [expr {$::y - 0.7}]
-    foreach net $nets {
-        if {$net ne "-"} {set ::track($name,$net) $y}
+    foreach entry $nets {
+        foreach net [split $entry |] {
+            if {$net ne "-"} {set ::track($name,$net) $y}
+        }
+        if {[string match *|* $entry]} {lappend ::shared [list $name {*}[split $entry |]]}
         set y [expr {$y - $::pitch}]
     }
     set ::y [expr {$y + $::pitch - 0.7}]
@@ -348,6 +353,12 @@ proc finish {} {
         } else {
             rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
             foreach y $ys {square via2 $x $y 0.14}
+        }
+    }
+    foreach pair $::shared {
+        lassign $pair channel left right
+        if {[lindex $::span($channel,$left) 1] + 0.54 > [lindex $::span($channel,$right) 0]} {
+            error "$left and $right overlap on their shared track in $channel"
         }
     }
     foreach key [array names ::span] {

@@ -67,13 +67,13 @@ dev MOFFB  nfet_01v8      0.42  15   1   yb     ib     vss
 # FLOORPLAN, TOP TO BOTTOM
 # Each matched group is two rows, the A units left of centre in the upper row and right of it in
 # the lower one. The input quad sits right under the loads, so that da and db stay short.
-channel s0 {outp xa da vdd db xb outn}
+channel s0 {da|db - xa|xb outp|outn vdd}
 row ptop down 0 s0 gp {- MPOA MPXA MPDA MPDB MPXB MPOB -}
 next
-channel gp {da db}
+channel gp {da - db}
 row pbot up 0 s1 gp {- MPOB MPXB MPDB MPDA MPXA MPOA -}
 next
-channel s1 {outn xb vdd xa outp - db da - tail vss pa xas ta tb xbs pb}
+channel s1 {outp xa vdd xb outn - db - tail - da - pa xas ta tb xbs pb vss}
 row quadtop down 0 s1 g4 {- M1A M1B M1B M1A -}
 row sensea down {left quadtop} s1 g4 {- MA2 MA1 -}
 row senseb down {right quadtop} s1 g4 {- MB1 MB2 -}
@@ -81,20 +81,20 @@ next
 channel g4 {inp vss inn}
 row quadbottom up 0 s5 g4 {- M1B M1A M1A M1B -}
 next
-channel s5 {da db tail vss - outp xa ka ma sa vdd sb mb kb xb outn}
+channel s5 {db tail da - - outp xa ka ma sa vdd sb mb kb xb outn vss}
 row casctop down 0 s5 gc {- MXCA MCA MSCA MSTA MSTB MSCB MCB MXCB -}
 next
 channel gc {vtrim vctrl}
 row cascbot up 0 s6 gc {- MXCB MCB MSCB MSTB MSTA MSCA MCA MXCA -}
 next
-channel s6 {outn xb vdd xa outp kb mb sb sa ma ka vss}
+channel s6 {outp xa vdd xb outn - ka ma sa sb mb kb - vss}
 row mirtop down 0 s6 gm {- MNSA MNMA MNXA MNXB MNMB MNSB -}
 next
 channel gm {xa xb}
 row mirbot up 0 s3 gm {- MNSB MNMB MNXB MNXA MNMA MNSA -}
 next
-channel s3 {sb mb kb ka ma sa vss - tail ib ta tb}
-row bias down 0 s3 g6 {- MSAT MSBT MT MT MB MT MB MT MT MSBT MSAT -}
+channel s3 {ka ma sa sb mb kb - vss tail ib ta tb}
+row bias down 0 s3 g6 {- MSAT MSBT MT MT MB MT MB MT MT MSAT MSBT -}
 next
 channel g6 {ib vtrim ya p1 yb}
 row boost up 0 s7 g6 {- MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBDA MGA
@@ -135,7 +135,8 @@ finish
 foreach {net channel} {vdd s0 vss s3 inp g4 inn g4 outp s5 outn s5 ib g6 vctrl gc vtrim gc p1 g6} {
     pin $net $channel
 }
-foreach {net channel} {tail s5 ya g6 yb g6} {
+foreach {net channel} {tail s5 ya g6 yb g6 da gp db gp xa gm xb gm ka s3 kb s3 ma s3 mb s3 sa s3 sb s3
+                       xas g8 xbs g8 pa g8 pb g8 ta s3 tb s3} {
     pin $net $channel 0
 }
 save ota

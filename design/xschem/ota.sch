@@ -50,7 +50,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -20 -40 0 0 {name=MT[4:0] L=8 W=2 nf=1 mult=1 ad=
 C {devices/lab_pin.sym} 0 -40 0 1 {name=l8 lab=vss}
 N 0 -10 0 40 {}
 T {tail 5 x ib, 25 nA} 20 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -180 -40 0 1 {name=MB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -180 -40 0 1 {name=MB[1:0] L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -40 0 0 {name=l9 lab=vss}
 N -200 -10 -200 40 {}
 N -160 -40 -100 -40 {}
@@ -59,7 +59,9 @@ N -200 -70 -200 -80 {}
 N -200 -80 -100 -80 {}
 N -100 -80 -100 -40 {}
 N -200 -80 -260 -80 {}
-T {ib diode, 5 nA} -260 60 0 0 0.2 0.2 {}
+T {ib diode, 5 nA
+two half units, 2 um in all
+keeps the tail ratio of 5} -260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -160 0 0 {name=MCB L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -360 -160 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -400 -160 0 0 {name=l11 lab=vtrim}
