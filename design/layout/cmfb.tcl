@@ -1,4 +1,25 @@
 source design/layout/drawing.tcl
+
+# CAPACITORS
+# The top plate leaves on metal4 and drops to metal3 below the plate, the bottom plate leaves on
+# its own metal3. Both run down to their tracks.
+proc cap {name w l top bottom x channel} {
+    set base [expr {$::y - $::margin - $l - 0.4}]
+    box [um $x] [um $base] [um $x] [um $base]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    set plate [expr {$x + 0.2 + $w / 2.0}]
+    set drop [expr {$base - 1.6}]
+    rect m4 [expr {$plate - 0.2}] [expr {$base + 0.5}] [expr {$plate + 0.2}] [expr {$drop - 0.2}]
+    square via3 $plate $drop 0.16
+    square m3 $plate $drop 0.2
+    riser $top $plate $drop $channel m3
+    set edge [expr {$x + $w + 1.2}]
+    rect m3 [expr {$edge - 0.2}] [expr {$base + 0.1}] [expr {$edge + 0.2}] $base
+    riser $bottom $edge [expr {$base + 0.05}] $channel m3
+    set ::bottom [expr {min($::bottom, $drop - $::margin)}]
+    return [expr {$x + $w + 3.2}]
+}
+
 start cmfb
 
 # DEVICE TABLE

@@ -123,7 +123,7 @@ ring nwell {boostp sensepa sensepb} s7
 
 # TRUNKS ON METAL3
 trunk tail [centre quadtop]
-pairs quadtop {da db xa xb outp outn ka kb ma mb sa sb}
+pairs quadtop {da db - - xa xb - - outp outn - - ma mb - - ka kb - - sa sb}
 lanes ptop left {vdd}
 lanes sensea right {ta xas pa}
 lanes senseb left {tb xbs pb}
