@@ -26,17 +26,26 @@ build/xschem/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sym) $(wild
 	@test -s $@ || { echo "error: xschem wrote no $@"; exit 1; }
 
 # LAYOUT
-# Magic exits 0 after an error in a script named on its command line, so the script is sourced
+# Magic exits 0 after an error in a script named on its command line, so the scripts are sourced
 # inside a catch from standard input, and each GDS must be written afresh.
+LAYOUT_SCRIPTS := design/layout/ota.tcl design/layout/cmfb.tcl
+
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: design/layout/ota_core.tcl
+$(LAYOUTS) &: $(LAYOUT_SCRIPTS) design/layout/drawing.tcl design/layout/check.tcl
 	@mkdir -p build/layout
 	@rm -f $(LAYOUTS)
-	@echo 'if {[catch {source design/layout/ota_core.tcl} message]} {puts stderr "error: $$message"; exit 1}' | \
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "if {[catch {source $$script} message]} {puts stderr \"error: \$$message\"; exit 1}"; done | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 || \
 	  { grep -h '^error' build/layout/magic.log; echo "error: Magic failed, see build/layout/magic.log"; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "error: Magic wrote no $$gds"; exit 1; }; done
+	@echo 'set cells {ota cmfb}; if {[catch {source ../../design/layout/check.tcl} message]} {puts stderr "error: $$message"; exit 1}' | \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) > check.log 2>&1) || \
+	  { grep -h '^error' build/layout/check.log; echo "error: see build/layout/check.log"; rm -f $(LAYOUTS); exit 1; }
+	@grep -h 'antenna violations$$' build/layout/check.log
+	@PYTHONPATH=python $(PYTHON) -m honedslew.wiring build/layout/ota.spice --inputs \
+	  --show sa:sb,xas:xbs,pa:pb,ta:tb,ya:yb || { rm -f $(LAYOUTS); exit 1; }
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd out=doc/ota_core_layout.png

@@ -73,6 +73,29 @@ Schematics drawn by topology
   51.23 degrees). Note that xschem run with -q exits 10 without a message when its electrical check finds a net
   with no driver or an unconnected pin, although it still writes a netlist, and the netlist rule stops on that code.
 
+Boost that fired late in the running loop
+  In the modulator the boost passed 2 nA only 2.3 to 4.0 us into p2, and the settling bench, stepped from a running
+  state, showed the same 2.7 us. The sensing node xas is a diode node that carries no current while the error is
+  inside the dead band, so it drifts toward the rail by an amount that depends on the previous phase, and the excess
+  must pull it back before the boost starts. A minimum switch on p1 and a 1 nA sink (an ib copy) now hold xas at
+  the edge of conduction through MDA for the whole hold phase, where the boost gate keeps ya at vss anyway. The
+  boost then starts 0.03 to 0.2 us into every p2.
+
+Overshoot that outlives the boost
+  With the onset fixed, x1 still overshot its final value by about 26 mV, and the quiescent tail had to recover it.
+  A subtraction mirror cut to a quarter of its area turned the boost off a microsecond earlier and left the
+  overshoot unchanged (``runs/attempts.rst``). While the slew runs, the input pair is switched fully, the off side's
+  load diode runs to the rail, and the output keeps its current until that node comes back, whatever the tail is
+  doing by then. The boost now has 16 output units in place of 8, so the slew ends about a microsecond earlier and
+  the recovery gets the rest of the phase. The transfer-phase margin with the boost forced pays for it.
+
+Hold-phase margin set by the mirror poles
+  At ss, 0 C, 1.62 V with the passives low the first integrator held only 54.1 degrees in the hold phase at idle.
+  CL1 could not grow, because the transfer phase with the boost forced has little margin to give. A 0.4 pF MIM
+  capacitor per side, switched onto the summing node by a minimum CMOS switch in p1 only, lowers the hold-phase
+  feedback factor and leaves p2 as it was. It floats in p2, so it carries no offset charge from phase to phase. The
+  hold case rose by about 8 degrees (66.5 degrees at tt).
+
 Layout
 ------
 
@@ -208,6 +231,22 @@ Comparator that decides within one time step
   everywhere, against 7 to 20 nA before, when undecided latch and buffer nodes sat between the rails.
   At reltol 1e-4 (``runs/converged.txt``) the tt runs also have no wrong decision, and the default tolerance reads
   the start-up common-mode error 5 to 10 mV low.
+
+Boost onset hidden by the phase edge
+  The settling bench first read the boost from OTA1's supply current. The phase edge moves x1 by about 0.2 V in
+  50 ns, and the displacement current of that step (up to 11 uA for a few nanoseconds, and tens of nanoamps for a
+  microsecond after) hid the onset. The bench now hangs one more boost output unit on each boost diode node of
+  OTA1 (1.3 fF on about 20 fF) and reads its drain current, scaled by the number of units, and the onset must hold
+  above 2 nA for 0.1 us.
+
+Differential measure on saved single nodes
+  The new settling deck measured v(x1p,x1n) with .meas while only the single nodes were saved, and ngspice reported
+  no such vector for every measure. Each node is now measured on its own and the difference taken in a parameter.
+
+Loop sweep that started above the common-mode loop's gain
+  To cut the stability bench's CPU time the ac sweeps were started at 10 Hz, and the post refused every loop
+  because one of them already read -172 degrees there. The sweeps start at 1 Hz again and stop at 100 MHz in place
+  of 1 GHz, two decades above the highest crossover.
 
 Model and characterisation
 --------------------------

@@ -98,3 +98,71 @@ and 4 cost supply current at every corner, so attempt 5 is kept: it costs nothin
 carries no current at idle. Drawn into the layout, it gives 0.67, 0.62 and 0.09 mV on the extracted core
 (``signoff sim`` of the settling bench at the three corners), and the first integrator's margin stays at 55.9
 degrees or more.
+
+Settling from running states and at the crossings
+-------------------------------------------------
+
+The settling bench now steps the first integrator from a reset state and from two running states (the ideal loop's
+decisions at half scale for six cycles, then the largest step or a half-scale step), and its row is the worst of the
+three. Our own target is 0.7 mV in every case at every corner and crossing, against the specification's 1 mV. Before
+the changes below, the extracted core gave 0.65, 0.69 and 0.11 mV at tt (reset, full, half), the boost passed 2 nA
+2.7 to 3.1 us into p2, and x1 overshot by about 31 mV. Each attempt was run with ``signoff sim`` of the settling
+bench on the schematic of the core (``--schematic``), at tt and at ff, 70 C, 1.98 V with the passives high
+(``tools/crossings.toml``), the worst crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - error_mv, worst case (tt / ff_hot_passives_high)
+     - boost onset and fall to 10 % (tt)
+   * - 1
+     - The sensing node xas (xbs) is held at the edge of conduction in p1 by 1 nA through MDA, switched by p1
+       (MSXA, MKXA), with 0.4 pF switched onto each summing node in p1
+     - 0.53 / 1.59
+     - 0.07 to 0.21 us, 5.1 us
+   * - 2
+     - As 1, with the subtraction mirror (MPA, MPAM, MPB, MPBM) cut from 12 to 3 um2 for a faster turn-off
+     - 0.66 / 1.71
+     - 0.04 us, 4.2 us
+   * - 3
+     - As 1, with 12 boost output units a side in place of 8
+     - 0.25 / 1.08
+     - not printed
+   * - 4
+     - As 1, with 16 boost output units a side
+     - 0.06 at ff_hot, 0.28 at ss_cold / 0.79
+     - 0.2 us, 5.0 us (ss_cold)
+
+Attempt 2 turned the boost off a microsecond earlier and left the overshoot as it was, about 26 mV. The overshoot
+comes from the slew itself: while the input pair is switched fully, the off side's load diode runs to the rail, and
+the output keeps its current until that node has come back. The faster the slew ends, the more of the phase is left
+for the quiescent tail to recover it, so attempt 4 is kept. Attempts 3 and 4 ran with the shorter settling bench
+(three held cycles in place of seven). Read from the records of attempt 1 both ways, the two lengths give errors within 0.01 mV of each other. The crossing figure of attempt 1 and every later attempt include the CMFB that steers half of each sink. Attempt 4 costs loop margin in the transfer phase
+with the boost forced (59.5 degrees at ff, 70 C, 1.62 V with the passives low, on the schematic), so it misses
+the 60-degree target there, and it still misses the 0.7 mV target at the worst crossing. Both are listed in
+``signoff/pending``.
+
+Loop margin of the first integrator, 60-degree target
+-----------------------------------------------------
+
+The worst case was the hold phase at idle, 54.1 degrees at ss, 0 C, 1.62 V with the passives low. Each attempt was
+run with ``signoff sim`` of the stability bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - pm_int1_deg (case)
+   * - 1
+     - 0.4 pF switched onto each summing node in p1 only (MIM capacitor to vss behind a minimum CMOS switch), which
+       lowers the hold-phase feedback factor without touching p2; extracted core, 8 boost units
+     - 63.5 at tt (p2 boost; p1 idle 66.5)
+   * - 2
+     - As 1 with 12 boost units, schematic
+     - 60.7 at ff_hot_low_supply (p2 boost), 65.7 at ss_cold_passives_low
+   * - 3
+     - As 1 with 16 boost units, schematic
+     - 59.5 at ff_hot_low_supply (p2 boost)
