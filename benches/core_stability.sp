@@ -5,7 +5,7 @@ honedslew first OTA core loop stability testbench, four frozen cases
 * FROZEN PHASE AND BOOST
 * hold=1 freezes the hold phase p1, hold=0 the transfer phase p2 with the DAC on vrefp.
 * boost=1 forces 40 nA into the boost diode node ya alone, beyond the largest boost seen in a
-* transient (about 295 nA of tail). The current enters ahead of the gate that holds the boost off
+* transient (about 730 nA of tail with sixteen output units). The current enters ahead of the gate that holds the boost off
 * during p1, so in the hold cases the circuit itself shunts it and the tail stays idle.
 * The core has its own supply source, and its current is printed in every case.
 .param hold=1
@@ -40,7 +40,8 @@ iib vdd ib dc 5n
 
 * FIRST INTEGRATOR, FROZEN
 * The network of the first integrator: Cs1 0.5 pF, Ci1 2 x 0.5 pF and CL1 1.0 pF per side,
-* with bottom-plate input switches, top-plate reset and transfer switches, and DAC switches.
+* with bottom-plate input switches, top-plate reset and transfer switches, DAC switches, and the
+* 0.4 pF hold-phase capacitor switched onto each summing node in p1.
 xsip inp p1d botp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsipb inp p1db botp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsrp topp p1 vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,6 +70,12 @@ xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xci1n sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xci2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mf=1
+xhp sump p1 holdp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhpb sump p1b holdp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchp holdp 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xhn sumn p1 holdn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhnb sumn p1b holdn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn holdn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
 
 * SECOND INTEGRATOR INPUT
 * The outputs are loaded by the input branch of the next stage, Cs2 0.1 pF per side, which
