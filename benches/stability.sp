@@ -6,12 +6,13 @@ honedslew integrator loop stability testbench, four frozen cases per loop
 * FROZEN PHASE AND BOOST
 * hold=1 freezes the hold phase p1, hold=0 the transfer phase p2 with the DAC on vrefp.
 * boost=1 forces current into one boost diode, beyond the largest boost seen in a transient
-* (about 295 nA of tail in OTA1 and 150 nA in OTA2). The current enters ahead of the gate that
+* (about 730 nA of tail in OTA1 at ss_cold, 46 nA a diode over sixteen output units, and
+* 150 nA in OTA2). The current enters ahead of the gate that
 * holds the boost off during p1, so in the hold cases the circuit itself keeps the tail idle.
 * Each OTA has its own supply source, and its current is printed in every case.
 .param hold=1
 .param boost=0
-.param force1=40n
+.param force1=50n
 .param force2=20n
 .param level1={hold*vdd}
 .param level2={(1-hold)*vdd}
