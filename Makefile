@@ -94,17 +94,16 @@ ota1-mismatch: netlists layout
 	PYTHONPATH=python $(PYTHON) -m honedslew.mismatch build/signoff/honedslew.sim.ota1_mismatch/spec/ota1_mismatch \
 	  --csv runs/ota1_mismatch.csv | tee runs/ota1_mismatch.txt
 
-# signoff sim exits 1 when a row is missed, which is a result here, so completion is read from its last line.
+# The short benches at the crossings are signed off in signoff/crossings.toml. signoff sim exits 1 when a
+# row is missed, which is a result here, so completion is read from its last line.
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 
 crossings: netlists layout
 	@mkdir -p runs
-	signoff sim tools/crossings.toml settling stability noise --corner $(CROSSINGS) -j 3 \
-	  --out build/crossings/short > runs/crossings.log 2>&1 || true
 	signoff sim tools/crossings.toml modulator --samples 0 --at input_fs=0.5 --corner $(CROSSINGS) -j 3 \
-	  --out build/crossings/modulator >> runs/crossings.log 2>&1 || true
+	  --out build/crossings/modulator > runs/crossings.log 2>&1 || true
 	cat runs/crossings.log
-	test "$$(grep -c '^Not a sign-off' runs/crossings.log)" = 2
+	test "$$(grep -c '^Not a sign-off' runs/crossings.log)" = 1
 
 runtime: netlists layout
 	@mkdir -p runs
