@@ -225,7 +225,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -1340 -400 0 0 {name=MDOA[2:0] L=0.5 W=0.42 nf=1 
 C {devices/lab_pin.sym} -1320 -400 0 1 {name=l54 lab=vdd}
 T {excess x 3} -1310 -360 0 0 0.2 0.2 {}
 N -1480 -430 -1480 -460 {}
-N -1320 -430 -1320 -460 {}
+C {devices/lab_pin.sym} -1320 -430 0 1 {name=l320 lab=sda}
 N -1440 -400 -1400 -400 {}
 N -1400 -400 -1360 -400 {}
 N -1400 -400 -1400 -330 {}
@@ -316,7 +316,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1340 -400 0 1 {name=MDOB[2:0] L=0.5 W=0.42 nf=1 m
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l75 lab=vdd}
 T {excess x 3} 1230 -360 0 0 0.2 0.2 {}
 N 1480 -430 1480 -460 {}
-N 1320 -430 1320 -460 {}
+C {devices/lab_pin.sym} 1320 -430 0 0 {name=l321 lab=sdb}
 N 1440 -400 1400 -400 {}
 N 1400 -400 1360 -400 {}
 N 1400 -400 1400 -330 {}
@@ -436,22 +436,37 @@ C {devices/lab_pin.sym} -1720 200 0 0 {name=l300 lab=p1}
 C {devices/lab_pin.sym} -1680 170 0 1 {name=l301 lab=xas}
 C {devices/lab_pin.sym} -1680 200 0 1 {name=l302 lab=vss}
 C {devices/lab_pin.sym} -1680 230 0 1 {name=l303 lab=kxa}
-C {sky130_fd_pr/nfet_01v8.sym} -1700 330 0 0 {name=MKXA L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 330 0 0 {name=MKXA L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1720 330 0 0 {name=l304 lab=ib}
 C {devices/lab_pin.sym} -1680 300 0 1 {name=l305 lab=kxa}
 C {devices/lab_pin.sym} -1680 330 0 1 {name=l306 lab=vss}
 C {devices/lab_pin.sym} -1680 360 0 1 {name=l307 lab=vss}
-T {1 nA through MDA in p1 only
-xas starts every p2 at the edge of conduction
-whatever the previous phase left} -1940 400 0 0 0.2 0.2 {}
+T {about 4 nA in p1 only, 3 nA of it through MDA
+over the 1 nA keep-alive of pa, so xas starts
+every p2 at the edge of conduction whatever
+the previous phase left, through about 36 fF of wiring} -1940 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 1 {name=MSXB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l308 lab=p1}
 C {devices/lab_pin.sym} 1680 170 0 0 {name=l309 lab=xbs}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l310 lab=vss}
 C {devices/lab_pin.sym} 1680 230 0 0 {name=l311 lab=kxb}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 330 0 1 {name=MKXB L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 330 0 1 {name=MKXB L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l312 lab=ib}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l313 lab=kxb}
 C {devices/lab_pin.sym} 1680 330 0 0 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l315 lab=vss}
 T {same for xbs} 1600 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 300 0 0 {name=MSDA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1120 300 0 0 {name=l322 lab=p1}
+C {devices/lab_pin.sym} -1080 270 0 1 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} -1080 300 0 1 {name=l324 lab=vdd}
+C {devices/lab_pin.sym} -1080 330 0 1 {name=l325 lab=sda}
+T {excess mirror supply, off in p1
+so the reset current is not copied
+W 1 for a small drop at the boost peak} -1180 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 1 {name=MSDB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l326 lab=p1}
+C {devices/lab_pin.sym} 1080 270 0 0 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l328 lab=vdd}
+C {devices/lab_pin.sym} 1080 330 0 0 {name=l329 lab=sdb}
+T {as MSDA} 1040 370 0 0 0.2 0.2 {}
