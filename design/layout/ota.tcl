@@ -15,18 +15,18 @@ dev MPOB   pfet_01v8      3.5   4    1   outn   db     vdd
 dev MPXB   pfet_01v8      3.5   4    1   xb     db     vdd
 # cross mirrors and CMFB sinks, two units each
 dev MNXA   nfet_01v8      2     7    1   ka     xa     vss
-dev MNMA   nfet_01v8      1.77  7    1   ma     xa     vss
-dev MNSA   nfet_01v8      0.5   7    1   sa     xa     vss
+dev MNMA   nfet_01v8      1.33  7    1   ma     xa     vss
+dev MNSA   nfet_01v8      1.33  7    1   sa     xa     vss
 dev MNXB   nfet_01v8      2     7    1   kb     xb     vss
-dev MNMB   nfet_01v8      1.77  7    1   mb     xb     vss
-dev MNSB   nfet_01v8      0.5   7    1   sb     xb     vss
+dev MNMB   nfet_01v8      1.33  7    1   mb     xb     vss
+dev MNSB   nfet_01v8      1.33  7    1   sb     xb     vss
 # cascodes and CMFB steering, two units each
-dev MXCA   nfet_01v8_lvt  5     0.5  2   xa     vtrim  ka
-dev MCA    nfet_01v8_lvt  5     0.5  2   outn   vtrim  ma
+dev MXCA   nfet_01v8_lvt  10    0.5  2   xa     vtrim  ka
+dev MCA    nfet_01v8_lvt  10    0.5  2   outn   vtrim  ma
 dev MSCA   nfet_01v8_lvt  2.5   0.5  1   outn   vctrl  sa
 dev MSTA   nfet_01v8_lvt  2.5   0.5  1   vdd    vtrim  sa
-dev MXCB   nfet_01v8_lvt  5     0.5  2   xb     vtrim  kb
-dev MCB    nfet_01v8_lvt  5     0.5  2   outp   vtrim  mb
+dev MXCB   nfet_01v8_lvt  10    0.5  2   xb     vtrim  kb
+dev MCB    nfet_01v8_lvt  10    0.5  2   outp   vtrim  mb
 dev MSCB   nfet_01v8_lvt  2.5   0.5  1   outp   vctrl  sb
 dev MSTB   nfet_01v8_lvt  2.5   0.5  1   vdd    vtrim  sb
 # bias mirror, every unit
@@ -48,7 +48,7 @@ dev MR0    nfet_01v8      0.42  8    1   r1     ib     vss
 dev MR1    pfet_01v8      1     4    1   r1     r1     vdd
 dev MR2    pfet_01v8      1.5   4    1   vtrim  r1     vdd
 dev MR3    nfet_01v8      0.42  15   1   vtrim  vtrim  vss
-# boost path
+# boost path and sensing reset
 dev MKA    nfet_01v8      0.42  8    1   pa     ib     vss
 dev MKB    nfet_01v8      0.42  8    1   pb     ib     vss
 dev MDA    pfet_01v8      0.42  0.5  1   xas    xas    vdd
@@ -63,6 +63,10 @@ dev MGA    nfet_01v8      0.42  0.15 1   ya     p1     vss
 dev MGB    nfet_01v8      0.42  0.15 1   yb     p1     vss
 dev MOFFA  nfet_01v8      0.42  15   1   ya     ib     vss
 dev MOFFB  nfet_01v8      0.42  15   1   yb     ib     vss
+dev MSXA   nfet_01v8      0.42  0.15 1   xas    p1     kxa
+dev MKXA   nfet_01v8      0.42  8    1   kxa    ib     vss
+dev MSXB   nfet_01v8      0.42  0.15 1   xbs    p1     kxb
+dev MKXB   nfet_01v8      0.42  8    1   kxb    ib     vss
 
 # FLOORPLAN, TOP TO BOTTOM
 # Each matched group is two rows, the A units left of centre in the upper row and right of it in
@@ -96,13 +100,19 @@ next
 channel s3 {ka ma sa sb mb kb - vss tail ib ta tb}
 row bias down 0 s3 g6 {- MSAT MSBT MT MT MB MT MB MT MT MSAT MSBT -}
 next
-channel g6 {ib vtrim ya p1 yb}
-row boost up 0 s7 g6 {- MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBDA MGA
-                        MGB MBDB MBOB MBOB MBOB MBOB MBOB MBOB MBOB MBOB -}
-row smalla up {left boost} s7 g6 {MOFFA MKA MR0}
-row smallb up {right boost} s7 g6 {MR3 MKB MOFFB}
+channel g6 {ib tail vss}
+# Sixteen boost output units a side would make one row far wider than the bias row, so half of
+# them face the others across a shared gate channel.
+row boostout down 0 g6 gb {- MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBOA
+                             MBOB MBOB MBOB MBOB MBOB MBOB MBOB MBOB -}
 next
-channel s7 {tail vss pa pb r1 ya yb vtrim xas xbs vdd}
+channel gb {ya|yb ib vtrim p1}
+row boost up 0 s7 gb {- MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBDA MGA
+                        MGB MBDB MBOB MBOB MBOB MBOB MBOB MBOB MBOB MBOB -}
+row smalla up {left boost} s7 gb {MOFFA MKA MKXA MSXA MR0}
+row smallb up {right boost} s7 gb {MR3 MSXB MKXB MKB MOFFB}
+next
+channel s7 {tail vss kxa|kxb pa pb r1 ya yb vtrim xas xbs vdd}
 # The short excess-mirror devices need a wider gap, or their drain risers come too close. They
 # set only the boost strength, so the row has no dummies.
 row boostp down 0 s7 g8 {MDOA MDOA MDA MDOA MDOB MDB MDOB MDOB} 1.1
@@ -118,7 +128,7 @@ ring psub senseb g4
 ring psub {casctop cascbot} s6
 ring psub {mirtop mirbot} s3
 ring psub bias s3
-ring psub {boost smalla smallb} s7
+ring psub {boostout boost smalla smallb} s7
 ring nwell {boostp sensepa sensepb} s7
 
 # TRUNKS ON METAL3
@@ -132,10 +142,10 @@ lanes bias right {vtrim}
 pairs boost {ya yb r1 -}
 
 finish
-foreach {net channel} {vdd s0 vss s3 inp g4 inn g4 outp s5 outn s5 ib g6 vctrl gc vtrim gc p1 g6} {
+foreach {net channel} {vdd s0 vss s3 inp g4 inn g4 outp s5 outn s5 ib g6 vctrl gc vtrim gc p1 gb} {
     pin $net $channel
 }
-foreach {net channel} {tail s5 ya g6 yb g6 da gp db gp xa gm xb gm ka s3 kb s3 ma s3 mb s3 sa s3 sb s3
+foreach {net channel} {tail s5 ya gb yb gb da gp db gp xa gm xb gm ka s3 kb s3 ma s3 mb s3 sa s3 sb s3
                        xas g8 xbs g8 pa g8 pb g8 ta s3 tb s3} {
     pin $net $channel 0
 }
