@@ -44,10 +44,10 @@ N 680 0 760 0 {}
 C {devices/lab_wire.sym} 720 0 0 0 {name=l5 lab=d4}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 800 0 0 0 {name=xdly5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 840 0 920 0 {}
-C {devices/lab_wire.sym} 880 0 0 0 {name=l6 lab=c1b}
+C {devices/lab_wire.sym} 880 0 0 0 {name=l6 lab=d5}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 960 0 0 0 {name=xdly6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1000 0 1080 0 {}
-C {devices/lab_wire.sym} 1040 0 0 0 {name=l7 lab=d6}
+C {devices/lab_wire.sym} 1040 0 0 0 {name=l7 lab=c1b}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 1120 0 0 0 {name=xdly7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1160 0 1240 0 {}
 C {devices/lab_wire.sym} 1200 0 0 0 {name=l8 lab=d7}
@@ -56,9 +56,10 @@ N 1320 0 1380 0 {}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l9 lab=c2b}
 T {clkdlybuf4s50_1 units, about 0.33 ns each at ff_hot
 dlygate4sd3_1 fails the ss model check} 120 -70 0 0 0.2 0.2 {}
-T {tap after 5
-delayed falls
-over 1 ns at ff_hot} 840 40 0 0 0.2 0.2 {}
+T {tap after 6, delayed falls 1.2 ns
+behind at ff_hot. p2 falls slowly on
+its long line, so five taps gave p2d
+only 0.99 ns there.} 1000 40 0 0 0.2 0.2 {}
 T {tap after 8
 phase gap
 over 2 ns at ff_hot} 1300 40 0 0 0.2 0.2 {}
@@ -82,7 +83,7 @@ N 260 360 300 360 {}
 N 260 360 260 420 {}
 C {sky130_stdcells/inv_1.sym} 340 360 0 0 {name=xp1db VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 380 360 440 360 {}
-T {falls one tap
+T {falls six taps
 after p1} 100 400 0 0 0.2 0.2 {}
 T {switch gates
 of about 1 fF} 300 390 0 0 0.2 0.2 {}
@@ -106,7 +107,7 @@ N 760 360 800 360 {}
 N 760 360 760 420 {}
 C {sky130_stdcells/inv_1.sym} 840 360 0 0 {name=xp2d VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 880 360 940 360 {}
-T {falls one tap
+T {falls six taps
 after p2} 600 400 0 0 0.2 0.2 {}
 T {feeds the
 select gates only} 800 390 0 0 0.2 0.2 {}
