@@ -17,7 +17,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -140 -60 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M7 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=M5 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -60 0 1 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -20 60 0 0 {name=M1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 60 0 0 {name=M1 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -140 -300 0 0 {name=l1 sig_type=std_logic lab=vdd}
 N -120 -300 -140 -300 {}
 C {devices/lab_pin.sym} -140 -180 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -142,13 +142,16 @@ T {latch L = 2, regenerates with a time constant of 1.2 to 2.2 ns,
 so that every decision spans several simulator time steps} -140 -390 0 0 0.2 0.2 {}
 T {input pair 1 / 0.15, offset
 about 12 mV sigma, shaped by the loop} -440 0 0 0 0.2 0.2 {}
-T {tail L = 0.5, slow integration builds the input
-difference before the latch regenerates} 60 90 0 0 0.2 0.2 {}
+T {tail L = 3, slow integration builds the input
+difference before the latch regenerates. The slow
+common-mode fall also keeps the winning node
+above 0.78 V at ss_cold (0.74 V with L = 0.5).} 60 90 0 0 0.2 0.2 {}
 T {reset, L = 1 for low leakage
 at ff_hot, all of p2 to reset} -660 -280 0 0 0.2 0.2 {}
 T {tail held at vdd in reset,
 so no node floats} 480 -110 0 0 0.2 0.2 {}
 T {BUFFERS AND HOLD LATCH} 660 -520 0 0 0.3 0.3 {}
 T {buffers switch at 0.62 to 0.68 V (weak pfet), so set and reset
-never rise together while lp and ln fall in common} 640 -405 0 0 0.2 0.2 {}
+never rise together while lp and ln fall in common. A lower
+threshold costs gate area on lp and ln and raises the current.} 640 -405 0 0 0.2 0.2 {}
 T {holds q through reset} 1040 -40 0 0 0.2 0.2 {}
