@@ -4,7 +4,6 @@ honedslew comparator testbench, buffer margin and decisions, clocked by the cloc
 
 .param tclk={1/32768}
 .param tfirst=5u
-.param half={vdd/2}
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 pwl(0 0 2u {vdd})
@@ -60,12 +59,13 @@ xw_sellb sellb 0 wire_long
 
 * PHASE LOADS OF THE INTEGRATORS, QUIET
 * The switches of both integrators load the phases with their own gates. The p1 switches of the two OTA
-* cores (six minimum nfet gates each) are kit devices here, because the extracted cores would set the run time.
+* cores (six minimum nfet gates each) are one kit nfet of twelve times the width here, because the extracted
+* cores would set the run time.
 xint1 vdd 0 cm_source cm_source cm_source cm_source cm_source cm_source vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int1
 xint2 vdd 0 cm_source cm_source cm_source cm_source cm_source cm_source vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xcore_p1[11:0] cm_source p1 cm_source 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcore_p1 cm_source p1 cm_source 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 
 * TIME POINTS THROUGH EACH DECISION
 * Corners at least every 100 ps from 1 ns before each rising clock edge to 24 ns after it, so that the
@@ -93,7 +93,7 @@ vforce_ln xprobe.ln force dc 0
 .save v(p1) v(q) v(level) v(xcmp.lp) v(xcmp.ln) v(xprobe.set) v(xprobe.reset) v(force) v(vdd_probe) i(vcmp_supply)
 
 .control
-* DC threshold of each buffer, where its output crosses vdd/2
+* THRESHOLD OF EACH BUFFER, WHERE ITS OUTPUT CROSSES VDD/2
 dc vforce 0 1.5 1m
 let half = v(vdd_probe)[0] / 2
 meas dc threshold_set find v(force) when v(xprobe.set)=$&half
@@ -101,7 +101,7 @@ meas dc threshold_reset find v(force) when v(xprobe.reset)=$&half
 set threshold_set = "$&threshold_set"
 set threshold_reset = "$&threshold_reset"
 
-* Eight decisions, as in the modulator deck's integration settings
+* EIGHT DECISIONS, WITH THE MODULATOR DECK'S INTEGRATION SETTING
 * The stop time is the end of the last p1 written out, because control commands do not read .param.
 option xmu=0.4
 tran 20n 233.9818359375u 0 1u uic
