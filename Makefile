@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/ota.gds build/layout/cmfb.gds
 PYTHON := python3
 
-.PHONY: all netlists layout layout-png crossings modulator model agreement decimator flow datasheet test pytest signoff ota1-mismatch runtime converged clean
+.PHONY: all netlists layout layout-png crossings modulator model agreement decimator flow datasheet test pytest signoff ota1-mismatch runtime converged fine-edges clean
 
 all: netlists modulator
 
@@ -104,6 +104,10 @@ runtime: netlists layout
 converged: netlists layout
 	@mkdir -p runs
 	tools/converged.sh | tee runs/converged.txt
+
+fine-edges: netlists layout
+	@mkdir -p runs
+	tools/fine_edges.sh | tee runs/fine_edges.txt
 
 clean:
 	rm -rf build

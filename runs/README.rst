@@ -60,3 +60,22 @@ Figures are from the schematic.
 
 ``attempts.rst``
   The recorded attempts on rows that are still unmet.
+
+``fine_edges.txt``
+  Written by ``make fine-edges``: the 288-cycle modulator run at tt and input 0, once from
+  ``benches/modulator.sp`` and once from ``benches/modulator_fine_edges.sp``, which is the same deck with
+  unconnected sources that put a time point every 0.2 ns through the first 10 ns of every rising and falling clock
+  edge. Extracted core, with the clock generator's delayed phases from the sixth tap and the comparator's tail at
+  L = 3. The two runs shared the 8-core machine with six to eight other ngspice runs, so both CPU times are about
+  2.4 times those of ``runtime.txt``. The table was printed again with ``tools/fine_edges.sh --table`` from the
+  same two runs, because the first print stopped at a figure that only one of them has.
+
+  - The bitstream mean (0), the offset (0.014 and 0.015 mV) and the count of wrong decisions (none) do not move.
+  - The negative excursions of both integrators shrink: x1 from -0.83 to -0.33 of full scale and x2 from -0.67 to
+    -0.43, while the positive ends stay within 0.003. Part of the excess over the ideal loop in the normal run
+    comes from the clock edges passed in one step.
+  - The run takes 3.2 times the CPU time of the normal one (1877 against 588 s) and accepts 162,690 time points
+    against 26,100.
+  - edge_step_max_ps is 500. These steps sit in the first 0.5 ns of ten of the 577 edges (cycles 1 to 15), where
+    ngspice dropped the first two repeated time points and the clock has not yet reached 0.2 V. From 0.5 ns on,
+    the longest step inside any edge window is 107 ps, read from the run's ``modulator.dat``.
