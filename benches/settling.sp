@@ -4,7 +4,7 @@ honedslew first integrator settling testbench, largest and half-scale steps from
 
 .param tclk={1/32768}
 .param tfirst=5u
-.param step_cycle=9
+.param step_cycle=6
 .param long_cycles=3
 .param tstep={tfirst+step_cycle*tclk}
 .param tp2={tstep+0.5*tclk}
@@ -79,19 +79,18 @@ rinn_half inn_half_source inn_half 10k
 * CLOCK AND DECISIONS
 * Every rig holds its clock and q low from the step cycle's p2 on, so x1 at the normal end of p2 and
 * x1 three cycles later come from one run.
-* reset: q high in even cycles, so x1 walks between 0 and -0.3 V and stands at -0.3 V before the step.
-* running: the decisions of the ideal loop at half scale (1, 1, 1, 0 repeated), so x1 runs through
-* -0.25, -0.5, -0.75 and 0 of full scale and stands at -0.75 before the step.
+* reset: q high in odd cycles, so x1 steps from 0 to -0.3 V in the cycle before the step.
+* running: the decisions of the ideal loop at half scale (1, 1, 1, 0), so x1 runs through -0.25,
+* -0.5, -0.75 and 0 of full scale and stands at 0 before the step, after a step of 0.75.
 vclk_source clk_source 0 pulse(0 {vdd} {tfirst} 5n 5n {tclk/2-5n} {tclk})
 vgate gate 0 pwl(0 1 {tp2+10n} 1 {tp2+15n} 0)
 bclk_held clk_held_source 0 v=v(clk_source)*v(gate)
 rclk_held clk_held_source clk_held 1k
-vq_reset q_reset_source 0 pulse(0 {vdd} {tfirst+100n} 5n 5n {tclk-10n} {2*tclk})
+vq_reset q_reset_source 0 pulse(0 {vdd} {tfirst+tclk+100n} 5n 5n {tclk-10n} {2*tclk})
 bq_reset q_reset_held 0 v=v(q_reset_source)*v(gate)
 rq_reset q_reset_held q_reset 1k
 vq_running q_running_source 0 pwl(0 0 {tfirst+100n} 0 {tfirst+105n} {vdd}
-+ {tfirst+5*tclk+100n} {vdd} {tfirst+5*tclk+105n} 0 {tfirst+6*tclk+100n} 0 {tfirst+6*tclk+105n} {vdd}
-+ {tstep+100n} {vdd} {tstep+105n} 0)
++ {tfirst+5*tclk+100n} {vdd} {tfirst+5*tclk+105n} 0)
 rq_running q_running_source q_running 1k
 
 * INTEGRATOR RESET

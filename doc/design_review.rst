@@ -197,3 +197,125 @@ modulator run of one sign-off run. Each finding below carries its failing case f
      - The ``layout`` target writes the layout from its script and is a prerequisite of the sign-off target and of
        the layout fault's build.
      - CI on a clean clone.
+   * - R25
+     - The long decks pass each clock edge in one step of about 0.9 ns, in which p2 falls and p1 and p1d rise
+       together, so the non-overlap gap and the bottom-plate order were never simulated.
+     - major
+     - ``benches/clkgen.sp`` drives the whole core at a quiet input with time points at most 50 ps apart through
+       the edges and prints the gap at both edges and the fall of p1d and p2d after p1 and p2. p2d missed 1 ns at
+       ff_hot (0.985 ns), so p1d and p2d now come from the sixth delay tap. The settling bench forces time points
+       through the edges of the step it measures.
+     - Rows ``clkgen_gap`` (at least 2 ns) and ``clkgen_delay`` (at least 1 ns) at every corner, and the recorded
+       run ``runs/fine_edges.txt`` (``make fine-edges``) beside a normal one.
+   * - R26
+     - Inside the running loop the boost passed 2 nA only 2.3 to 4.0 us into p2, because the sensing node started
+       each p2 wherever the previous phase left it, and x1 overshot by 32 to 38 mV.
+     - major
+     - The sensing node is pulled to the edge of conduction in every p1 by about 4 nA, while a switch takes the
+       excess mirror's supply away so that the reset is not copied into the boost. The boost has 16 output units
+       a side, so the slew ends about a microsecond earlier and the overshoot has the rest of the phase to recover.
+       The settling bench steps from the reset state and from two running states and prints the boost's onset and
+       its fall to 10 %.
+     - The ``settling`` row and our own ``settling_target`` row (0.7 mV) at every corner and in
+       ``signoff/crossings.toml``. Attempts in ``runs/attempts.rst``.
+   * - R27
+     - The hold phase at idle set the first integrator's margin (54.1 degrees at ss, 0 C, 1.62 V with the
+       passives low), against the mirror poles.
+     - major
+     - 0.4 pF switched onto each summing node in p1 only lowers the hold-phase feedback factor. The hold case is
+       no longer the worst one; the transfer phase with the boost forced is.
+     - The ``phase_margin_int1`` row and our own ``phase_margin_int1_target`` row (60 degrees) at every corner and
+       crossing, and the core's own configuration.
+   * - R28
+     - OTA2 ran OTA1's offset-sized core at half the bias, and mismatch draw 2 took 0.512 uW.
+     - major
+     - OTA2 has its own smaller core (``design/xschem/ota2.sch``, still a schematic), with CL2 and ib2 cut. Every
+       modulator run prints each OTA's boost current at the end of p2.
+     - The ``power`` row, the mismatch draws of the modulator bench, and the pending list where a draw is over our
+       0.45 uW target.
+   * - R29
+     - The CMFB steered a quarter of each sink, and one of 30 OTA1 draws sat at -52.9 mV.
+     - major
+     - The steered and fixed halves of each sink are now equal units, so the CMFB reaches about 33 % of the sink.
+     - ``make ota1-mismatch`` and the ``startup`` row.
+   * - R30
+     - The comparator's winning latch node dipped to 0.73 V while its buffers tripped at 0.62 to 0.68 V.
+     - minor
+     - The latch tail is longer (L 3), so the common mode falls more slowly and the winning node stays higher.
+     - ``benches/comparator.sp`` with rows ``comparator_buffer_margin`` (at least 150 mV) and
+       ``comparator_decisions`` at every corner.
+   * - R31
+     - The NMOS cascodes fell from 0.18 V to 0.08 V at the boost's peak at tt.
+     - minor
+     - The cascodes are twice as wide (W 40). With the larger boost their sources still fall to 0.077 V at the
+       peak at ss_cold (schematic), so the finding is only partly answered.
+     - A recorded schematic run of the settling bench with the cascode sources saved (``runs/attempts.rst``), and
+       the pending list.
+   * - R32
+     - Every A-side net of the drawn core ran two pitches longer than its B twin (xa/xb 9.7 % apart).
+     - major
+     - Loads, cascodes and mirrors are drawn as two-row common-centroid groups, with track orders that mirror.
+     - The layout build prints every pair from a flat extraction and fails above 2 %.
+   * - R33
+     - inp and inn ran side by side and coupled by 7.3 fF.
+     - minor
+     - A vss track runs between them. The sensing pairs sit beside the input quad and are fed by the shielded
+       tracks, not by separate short branches.
+     - The layout build prints the differential and common-mode input capacitance.
+   * - R34
+     - Guard rings of li with one contact, no cascode dummies, an off-centre bias row, no antenna check.
+     - minor
+     - Metal 1 over every ring with contacts about every 2 um, tied at both ends, dummies on the cascode rows, the
+       bias row as T T B T B T T. The kit on this machine has no KLayout antenna deck, so Magic's antenna check on
+       the flattened cells stands in.
+     - DRC and LVS in ``signoff/ota_core.toml``, the antenna check in every layout build, and the pending list
+       for the absent deck.
+   * - R35
+     - Two thirds of the layout script was placement and routing code with typed positions.
+     - minor
+     - Rows are placed beside other rows and trunks come from row boxes. The shared procedures sit in
+       ``design/layout/drawing.tcl`` and each cell has its own short script. The shared file grew rather than
+       shrank (about 370 lines), mostly ring metal and mirrored tracks.
+     - DRC of the core after each change of the device table.
+   * - R36
+     - Any stable loop passes the agreement row.
+     - major
+     - Not built yet: the one-step residual row belongs to the model's next step.
+     - Nothing yet.
+   * - R37
+     - One tone decides the model's SNDR.
+     - major
+     - Not built yet.
+     - Nothing yet.
+   * - R38
+     - The constant-bias comparison matches the tail, not the OTA's current.
+     - major
+     - Not built yet.
+     - Nothing yet.
+   * - R39
+     - With chop held low, the chopper switches of a chopped variant would break settling at ss_cold.
+     - major
+     - The chopped variant will be a cell of its own with switches of W 2 to 4 um. Not built yet.
+     - Nothing yet.
+   * - R40
+     - New transistor modes break the CPU budget.
+     - major
+     - Every new run is entered in the README's run-time table first. The short benches added here were cut to
+       fit (fewer settling cycles, ac sweeps to 100 MHz).
+     - The run-time table of the README from the final CI run.
+   * - R41
+     - The sc_int1 configuration as planned can only fail in a configuration of kind analog.
+     - major
+     - Not built yet: sc_int1 is still a schematic, and its locked limits wait in ``signoff/`` without a
+       configuration.
+     - The pending list.
+   * - R42
+     - The model settles monotonically, while the transistor OTAs overshoot.
+     - major
+     - Not built yet. The settling bench now prints the boost's timing, which the model will follow.
+     - Nothing yet.
+   * - R43
+     - CI failed on a machine of two cores, where six long runs outlasted signoff's patience.
+     - major
+     - ``make signoff`` runs one job a core, at most six.
+     - A CI run pinned to two cores, not run here.
