@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CONFIG := signoff/honedslew.toml
-CELLS := bias ota cmfb sc_int1 sc_int2 comparator clkgen
+CELLS := bias ota ota2 cmfb sc_int1 sc_int2 comparator clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

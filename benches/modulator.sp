@@ -80,10 +80,12 @@ let x1n = v(xdut.x1n)
 let x2p = v(xdut.x2p)
 let x2n = v(xdut.x2n)
 let vcm = v(vcm)
+let iota1 = i(xdut:vdd_ota1)
+let iota2 = i(xdut:vdd_ota2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata modulator.dat clk bs x1p x1n x2p x2n vcm
+wrdata modulator.dat clk bs x1p x1n x2p x2n vcm iota1 iota2
 rusage time accept rejected traniter
 quit
 .endc

@@ -41,7 +41,7 @@ xota1 vdd 0 gate1n gate1p x1p x1n vcm ib1 p1 p1b p2 p2b ota_core
 * SECOND INTEGRATOR AS LOAD
 xint2 vdd 0 x1p x1n sum2p sum2n x2p x2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xota2 vdd 0 sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota_core
+xota2 vdd 0 sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota2_core
 
 * DC PATHS FOR THE OPERATING POINT ONLY
 * The summing and CMFB control nodes float in a frozen phase. 1 GH closes each summing node

@@ -6,13 +6,13 @@ honedslew integrator loop stability testbench, four frozen cases per loop
 * FROZEN PHASE AND BOOST
 * hold=1 freezes the hold phase p1, hold=0 the transfer phase p2 with the DAC on vrefp.
 * boost=1 forces current into one boost diode, beyond the largest boost seen in a transient
-* (about 295 nA of tail in OTA1 and 150 nA in OTA2). The current enters ahead of the gate that
+* (about 295 nA of tail in OTA1 and 42 nA in OTA2). The current enters ahead of the gate that
 * holds the boost off during p1, so in the hold cases the circuit itself keeps the tail idle.
 * Each OTA has its own supply source, and its current is printed in every case.
 .param hold=1
 .param boost=0
 .param force1=40n
-.param force2=20n
+.param force2=8n
 .param level1={hold*vdd}
 .param level2={(1-hold)*vdd}
 vsupply vdd 0 dc {vdd}
@@ -58,7 +58,7 @@ vdm2p gate2p sum2p dc 0 ac 0
 vdm2n gate2n sum2n dc 0 ac 0 180
 idm2p 0 gate2p dc 0 ac 0
 idm2n 0 gate2n dc 0 ac 0 180
-xota2 vdd_ota2 0 gate2n gate2p x2p x2n vcm ib2 p1 p1b p2 p2b ota_core
+xota2 vdd_ota2 0 gate2n gate2p x2p x2n vcm ib2 p1 p1b p2 p2b ota2_core
 xcmp vdd 0 x2p x2n p1 decision decisionb comparator
 iboost1 vdd xota1.xota.ya dc {boost*force1}
 iboost2 vdd xota2.xota.ya dc {boost*force2}
@@ -73,7 +73,7 @@ icm1 0 cforward1 dc 0 ac 0
 xccmfb1 vdd 0 cx1p cx1n vcm ctrim1 creturn1 p1 p1b p2 p2b cmfb
 xcint2 vdd 0 cx1p cx1n csum2p csum2n cx2p cx2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xcota2 vdd_cota2 0 csum2n csum2p cx2p cx2n ib2c cforward2 ctrim2 p1 ota
+xcota2 vdd_cota2 0 csum2n csum2p cx2p cx2n ib2c cforward2 ctrim2 p1 ota2
 vcm2 cforward2 creturn2 dc 0 ac 0
 icm2 0 cforward2 dc 0 ac 0
 xccmfb2 vdd 0 cx2p cx2n vcm ctrim2 creturn2 p1 p1b p2 p2b cmfb

@@ -168,6 +168,28 @@ def test_input_pair_needs_the_cell():
         ch.input_pair(NETLIST.replace(".subckt ota ", ".subckt ota_core "))
 
 
+SECOND_CORE = """.subckt ota2 vdd vss inp inn outp outn ib vctrl vtrim p1
+XM1A da inp tail vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
+XMA1 xas inp ta vss sky130_fd_pr__nfet_01v8 L=6 W=2 nf=1
+XM1B db inn tail vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
+.ends ota2
+"""
+
+
+@pytest.mark.parametrize("order", [(NETLIST, SECOND_CORE), (SECOND_CORE, NETLIST)])
+def test_input_pair_of_each_core_by_its_cell(order):
+    # The extracted first core and the second core's schematic sit in one netlist, whichever comes first
+    text = "".join(order)
+    assert ch.input_pair(text, "ota") == [("x0", "sky130_fd_pr__nfet_01v8"), ("x1", "sky130_fd_pr__nfet_01v8")]
+    assert ch.input_pair(text, "ota2") == [("xm1a", "sky130_fd_pr__nfet_01v8"), ("xm1b", "sky130_fd_pr__nfet_01v8")]
+    with pytest.raises(MeasurementError, match="no subcircuit ota2"):
+        ch.input_pair(NETLIST, "ota2")
+
+
+def test_cores_name_their_own_cells():
+    assert ch.CORES == {"ota1": ("xota1.xota", "ota"), "ota2": ("xota2.xota", "ota2")}
+
+
 def test_tail_current_adds_magnitudes():
     plot = {"i(@a[id])": np.array([1e-9, 2e-9]), "i(@b[id])": np.array([-3e-9, 4e-9])}
     assert ch.tail_current(plot, ["@a[id]", "@b[id]"]) == pytest.approx([4e-9, 6e-9])

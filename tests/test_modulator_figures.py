@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from honedslew.modulator import (FULL_SCALE, START_CYCLES, WINDOW_CYCLES, bitstream_mean, common_mode_error_mv, decision_errors,
-                                 decision_margins, decision_threshold, figures, ideal_loop, logic_level, main, mean_error,
-                                 read_decisions, state_range, window_offset_mv)
+from honedslew.modulator import (FULL_SCALE, START_CYCLES, SUPPLY_PER_TAIL, WINDOW_CYCLES, bitstream_mean, boost_currents,
+                                 boost_peaks, common_mode_error_mv, decision_errors, decision_margins, decision_threshold,
+                                 figures, ideal_loop, logic_level, main, mean_error, read_decisions, state_range,
+                                 window_offset_mv)
 from honedslew.waveform import MeasurementError, read_wrdata, rising_edges
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -221,11 +222,14 @@ def square_clock(time, period, first_rising, supply, edge=5e-9):
     return level
 
 
-def synthetic_record(pattern, supply=1.8, period=30.5e-6, first=5e-6, x2_levels=None):
+def synthetic_record(pattern, supply=1.8, period=30.5e-6, first=5e-6, x2_levels=None, boost=None):
+    """A record of len(pattern) cycles. boost maps an OTA to (end, peak): its extra tail current in amperes at the
+    end of each p2 and at the middle of each p2, one value a cycle; the OTAs without it idle at 50 nA."""
     cycles = len(pattern)
-    # Points at every edge and in the middle of each half period
+    # Points at every edge, in the middle of each half period and 60 ns ahead of each edge
     marks = first + period * np.arange(-1, cycles + 1)
-    time = np.unique(np.concatenate([[0.0], *(marks[:, None] + np.array([[-1e-9, 1e-9, period / 4, period / 2 - 1e-9, period / 2 + 1e-9, 0.75 * period]]))]))
+    offsets = [-1e-9, 1e-9, period / 4, period / 2 - 60e-9, period / 2 - 1e-9, period / 2 + 1e-9, 0.75 * period, period - 60e-9]
+    time = np.unique(np.concatenate([[0.0], *(marks[:, None] + np.array([offsets]))]))
     time = time[time >= 0]
     clk = square_clock(time, period, first, supply)
     index = np.floor((time - first) / period).astype(int)
@@ -237,8 +241,16 @@ def synthetic_record(pattern, supply=1.8, period=30.5e-6, first=5e-6, x2_levels=
         x2_levels = np.where(np.asarray(pattern) == 1, 0.02, -0.02)
     x2 = np.take(x2_levels, np.clip(index + 1, 0, cycles - 1))
     flat = np.full_like(time, 0.9)
-    return {"time": time, "clk": clk, "bs": bs, "x1p": flat + 0.01, "x1n": flat - 0.01, "x2p": flat + 0.01 + x2 / 2, "x2n": flat + 0.01 - x2 / 2,
-            "vcm": flat}
+    record = {"time": time, "clk": clk, "bs": bs, "x1p": flat + 0.01, "x1n": flat - 0.01, "x2p": flat + 0.01 + x2 / 2,
+              "x2n": flat + 0.01 - x2 / 2, "vcm": flat}
+    # Supply currents: the boost holds through p2 at its end value, with its peak at the middle point of p2 only
+    cycle = np.clip(index, 0, cycles - 1)
+    middle = np.isclose(np.mod(time - first, period), 0.75 * period, rtol=0, atol=1e-12)
+    for ota in ("ota1", "ota2"):
+        end, peak = (np.zeros(cycles), np.zeros(cycles)) if boost is None or ota not in boost else map(np.asarray, boost[ota])
+        extra = np.where(in_p2 & (index >= 0) & (index < cycles), np.where(middle, peak[cycle], end[cycle]), 0.0)
+        record[f"i{ota}"] = 50e-9 + SUPPLY_PER_TAIL * extra
+    return record
 
 
 def test_figures_sample_bits_in_p2():
@@ -270,6 +282,78 @@ def test_figures_count_decisions_against_x2():
     assert values["x2_min_fs"] == pytest.approx(window_levels.min() / FULL_SCALE)
     assert values["x2_max_fs"] == pytest.approx(window_levels.max() / FULL_SCALE)
     assert values["x1_min_fs"] == values["x1_max_fs"] == pytest.approx(0.02 / FULL_SCALE)
+
+
+# BOOST AT THE END OF P2
+
+def test_boost_is_the_supply_over_the_end_of_p1():
+    time = np.linspace(0.0, 10e-6, 1001)
+    supply = np.where(time < 5e-6, 100e-9, 100e-9 + 3 * 7e-9)
+    assert boost_currents(time, supply, [4e-6], [9e-6]) == pytest.approx([7e-9])
+    # With the phase ends swapped the same step reads negative
+    assert boost_currents(time, supply[::-1], [4e-6], [9e-6]) == pytest.approx([-7e-9])
+    assert boost_peaks(time, supply, [4e-6], [5e-6], [9e-6]) == pytest.approx([7e-9])
+    # A spike at the start of p2, before the search starts, is left out
+    spiked = supply + np.where(np.abs(time - 5.1e-6) < 1e-8, 1e-6, 0.0)
+    assert boost_peaks(time, spiked, [4e-6], [5.2e-6], [9e-6]) == pytest.approx([7e-9])
+    assert boost_peaks(time, spiked, [4e-6], [5e-6], [9e-6])[0] > 300e-9
+
+
+def test_boost_needs_ordered_phase_ends_inside_the_record():
+    time = np.linspace(0.0, 10e-6, 11)
+    supply = np.full_like(time, 1e-7)
+    with pytest.raises(MeasurementError):
+        boost_currents(time, supply, [5e-6], [4e-6])
+    with pytest.raises(MeasurementError):
+        boost_currents(time, supply, [5e-6], [11e-6])
+    with pytest.raises(MeasurementError):
+        boost_currents(time, supply, [1e-6, 2e-6], [3e-6])
+    with pytest.raises(MeasurementError):
+        boost_peaks(time, supply, [5.1e-6], [5.2e-6], [5.5e-6])
+    with pytest.raises(MeasurementError):
+        boost_peaks(time, supply, [1e-6, 2e-6], [2.5e-6, 2.6e-6], [3e-6])
+    with pytest.raises(MeasurementError):
+        boost_peaks(time, supply, [1e-6], [3e-6], [2e-6])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_figures_find_a_boost_through_p2(reverse):
+    cycles = START_CYCLES + WINDOW_CYCLES + 2
+    pattern = np.random.default_rng(3).integers(0, 2, cycles)
+    # ota1 boosts through p2 in two window cycles, by unequal amounts placed in both orders; ota2 in every cycle
+    end1 = np.zeros(cycles)
+    end1[START_CYCLES + np.array([10, 200])] = [4e-9, 9e-9][::-1] if reverse else [4e-9, 9e-9]
+    # A boost before the window does not count
+    end1[START_CYCLES - 3] = 30e-9
+    peak1 = np.full(cycles, 20e-9)
+    end2, peak2 = np.full(cycles, 2e-9), np.full(cycles, 12e-9)
+    values, _ = figures(synthetic_record(pattern, boost={"ota1": (end1, peak1), "ota2": (end2, peak2)}), 0.0, 1.8)
+    assert values["boost_end_p2_ota1_na"] == pytest.approx(9.0)
+    assert values["boost_end_p2_ota1_median_na"] == pytest.approx(0.0, abs=1e-9)
+    assert values["boost_peak_p2_ota1_median_na"] == pytest.approx(20.0)
+    assert values["boost_end_p2_ota2_na"] == pytest.approx(2.0)
+    assert values["boost_end_p2_ota2_median_na"] == pytest.approx(2.0)
+    assert values["boost_peak_p2_ota2_median_na"] == pytest.approx(12.0)
+
+
+def test_figures_read_no_boost_from_an_idle_record():
+    values, _ = figures(synthetic_record(np.arange(START_CYCLES + WINDOW_CYCLES + 2) % 2), 0.0, 1.8)
+    for ota in ("ota1", "ota2"):
+        assert values[f"boost_end_p2_{ota}_na"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_figures_need_the_supply_currents():
+    record = synthetic_record(np.arange(START_CYCLES + WINDOW_CYCLES + 2) % 2)
+    del record["iota2"]
+    with pytest.raises(KeyError):
+        figures(record, 0.0, 1.8)
+
+
+def test_reader_needs_the_supply_columns(tmp_path):
+    path = tmp_path / "modulator.dat"
+    path.write_text("time clk bs x1p x1n x2p x2n vcm iota1\n0 0 0 0.9 0.9 0.9 0.9 0.9 1e-7\n1e-6 0 0 0.9 0.9 0.9 0.9 0.9 1e-7\n")
+    with pytest.raises(MeasurementError, match="no column iota2"):
+        read_wrdata(path, ("clk", "bs", "x1p", "x1n", "x2p", "x2n", "vcm", "iota1", "iota2"))
 
 
 def test_figures_need_the_whole_window():

@@ -40,7 +40,7 @@ voutn1 outn1 heldn1 dc 0
 ectrl1 xota1.vctrl 0 xota1.vtrim 0 1
 
 xdrive2 diff level middle inp2 inn2 heldp2 heldn2 drive
-xota2 vdd 0 inp2 inn2 outp2 outn2 vcm ib2 p1 p1b p2 p2b ota_core
+xota2 vdd 0 inp2 inn2 outp2 outn2 vcm ib2 p1 p1b p2 p2b ota2_core
 voutp2 outp2 heldp2 dc 0
 voutn2 outn2 heldn2 dc 0
 ectrl2 xota2.vctrl 0 xota2.vtrim 0 1

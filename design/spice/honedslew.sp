@@ -18,6 +18,12 @@ xota vdd vss inp inn outp outn ib vctrl vtrim p1 ota
 xcmfb vdd vss outp outn vcm vtrim vctrl p1 p1b p2 p2b cmfb
 .ends ota_core
 
+* The second integrator's own smaller core with the same drawn CMFB, joined in the same way.
+.subckt ota2_core vdd vss inp inn outp outn vcm ib p1 p1b p2 p2b
+xota vdd vss inp inn outp outn ib vctrl vtrim p1 ota2
+xcmfb vdd vss outp outn vcm vtrim vctrl p1 p1b p2 p2b cmfb
+.ends ota2_core
+
 * MODULATOR CORE
 * Each block has its own supply pin so that a testbench can read the current of each one.
 .subckt honedslew_core vdd_bias vdd_ota1 vdd_ota2 vdd_int vdd_cmp vdd_clk vss
@@ -34,7 +40,7 @@ xota1 vdd_ota1 vss sum1n sum1p x1p x1n vcm ib1 p1 p1b p2 p2b ota_core
 * second integrator
 xint2 vdd_int vss x1p x1n sum2p sum2n x2p x2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xota2 vdd_ota2 vss sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota_core
+xota2 vdd_ota2 vss sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota2_core
 
 * quantizer and clocks
 xcmp vdd_cmp vss x2p x2n p1 q qb comparator

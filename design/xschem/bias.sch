@@ -17,7 +17,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 1 {name=M1 L=8 W=4 nf=1 mult=1 ad="'int(
 C {devices/lab_pin.sym} -220 0 0 0 {name=l1 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mref L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l2 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2 L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l3 lab=vdd}
 N -180 0 -20 0 {}
 N 20 30 20 60 {}
@@ -35,5 +35,6 @@ W/L 0.5, near weak inversion (gm/Id 17)
 T {1:1 copy
 L 8 for output resistance
 at 0.3 to 0.6 V} -340 200 0 0 0.2 0.2 {}
-T {1/2 copy at twice L, within 1 %
-two L 8 units in series give 3.0 nA} 240 200 0 0 0.2 0.2 {}
+T {OTA2's own core, 1.56 nA
+narrow pfet copies run high
+so W 2 at L 20 stops near 1/3} 240 200 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ DECKS = {
     "ota": "honedslew characterisation, OTA cores with their outputs held",
     "comparator": "honedslew characterisation, comparator threshold and decision time",
 }
-CORES = {"ota1": "xota1.xota", "ota2": "xota2.xota"}   # inner ota of each ota_core in ota.sp
+CORES = {"ota1": ("xota1.xota", "ota"), "ota2": ("xota2.xota", "ota2")}   # inner cell of each core in ota.sp, and its name
 LOOPS = {"ota1": ("cs1", "ci1", "cl1"), "ota2": ("cs2", "ci2", "cl2")}
 
 LOW_FREQUENCY = 1.0        # Hz, resistive parts
@@ -431,8 +431,8 @@ def run_deck(folder, name):
 
 def characterise(folder, header, netlist, supply):
     with open(netlist) as handle:
-        pair = input_pair(handle.read())
-    probes = {core: tail_probes(path, pair) for core, path in CORES.items()}
+        text = handle.read()
+    probes = {core: tail_probes(path, input_pair(text, cell)) for core, (path, cell) in CORES.items()}
     write_decks(folder, header, netlist, probes)
 
     run_deck(folder, "capacitors")

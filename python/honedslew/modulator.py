@@ -12,8 +12,11 @@ FULL_SCALE = 0.6           # V, differential peak
 START_CYCLES = 32
 WINDOW_CYCLES = 256
 BEFORE_EDGE = 50e-9        # s, sample ahead of the clock edge, inside the non-overlap margin
+AFTER_EDGE = 200e-9        # s, the switch gates' charge into the n-wells has left the OTA supply by then
 DECISION_MARGIN = 5e-3     # V, distance from the threshold beyond which a decision against x2 is an error
-COLUMNS = ("clk", "bs", "x1p", "x1n", "x2p", "x2n", "vcm")
+SUPPLY_PER_TAIL = 3        # the class-A core draws its tail three times from vdd: input, output and cross branches
+OTAS = ("ota1", "ota2")
+COLUMNS = ("clk", "bs", "x1p", "x1n", "x2p", "x2n", "vcm", *(f"i{ota}" for ota in OTAS))
 
 
 def bitstream_mean(bits):
@@ -112,6 +115,43 @@ def state_range(values):
     return float(values.min()), float(values.max())
 
 
+def boost_currents(time, supply, p1_ends, p2_ends):
+    """Extra tail current of an OTA at the end of each p2, from its supply current.
+
+    The p1 gate holds the boost off, so the supply at the end of p1 is the quiescent one, and what the OTA draws
+    beyond it at the end of the next p2 is the boost, taken SUPPLY_PER_TAIL times. p1_ends[k] and p2_ends[k] are
+    the ends of the two phases of one cycle.
+    """
+    p1_ends, p2_ends = _phase_ends(time, p1_ends, p2_ends)
+    return (sample(time, supply, p2_ends) - sample(time, supply, p1_ends)) / SUPPLY_PER_TAIL
+
+
+def boost_peaks(time, supply, p1_ends, p2_starts, p2_ends):
+    """Largest extra tail current in each p2 from p2_starts on, over the supply at the end of the p1 before it."""
+    p1_ends, p2_ends = _phase_ends(time, p1_ends, p2_ends)
+    p2_starts = np.asarray(p2_starts, dtype=float)
+    if p2_starts.shape != p2_ends.shape or np.any(p2_starts <= p1_ends) or np.any(p2_starts >= p2_ends):
+        raise MeasurementError("each peak search must start between the end of p1 and the end of p2")
+    peaks = []
+    for start, end in zip(p2_starts, p2_ends):
+        inside = (time > start) & (time <= end)
+        if not np.any(inside):
+            raise MeasurementError(f"no time point between {start:g} and {end:g} s")
+        peaks.append(supply[inside].max())
+    return (np.array(peaks) - sample(time, supply, p1_ends)) / SUPPLY_PER_TAIL
+
+
+def _phase_ends(time, p1_ends, p2_ends):
+    p1_ends, p2_ends = np.asarray(p1_ends, dtype=float), np.asarray(p2_ends, dtype=float)
+    if p1_ends.size == 0 or p1_ends.shape != p2_ends.shape:
+        raise MeasurementError("one end of p1 is needed for each end of p2")
+    if np.any(p2_ends <= p1_ends):
+        raise MeasurementError("each p2 must end after the p1 of its cycle")
+    if np.any(p1_ends < time[0]) or np.any(p2_ends > time[-1]):
+        raise MeasurementError("the phase ends lie outside the record")
+    return p1_ends, p2_ends
+
+
 def read_decisions(path):
     """A decision record written by this module: columns time_s, x2_v and bit under a header line."""
     try:
@@ -181,6 +221,18 @@ def figures(data, input_fs, supply):
     x1_low, x1_high = state_range(x1_ends)
     x2_low, x2_high = state_range(x2_ends)
 
+    # BOOST AT THE END OF P2, CYCLES 32 TO 288
+    cycles = slice(START_CYCLES, START_CYCLES + WINDOW_CYCLES)
+    p1_ends, p2_ends = falling[cycles] - BEFORE_EDGE, rising[1:][cycles] - BEFORE_EDGE
+    p2_starts = falling[cycles] + AFTER_EDGE
+    boost = {}
+    for ota in OTAS:
+        supply = data[f"i{ota}"]
+        at_end = boost_currents(time, supply, p1_ends, p2_ends)
+        boost[f"boost_end_p2_{ota}_na"] = 1e9 * float(at_end.max())
+        boost[f"boost_end_p2_{ota}_median_na"] = 1e9 * float(np.median(at_end))
+        boost[f"boost_peak_p2_{ota}_median_na"] = 1e9 * float(np.median(boost_peaks(time, supply, p1_ends, p2_starts, p2_ends)))
+
     return {
         "bitstream_mean": bitstream_mean(window),
         "mean_error": mean_error(window, input_fs),
@@ -196,6 +248,7 @@ def figures(data, input_fs, supply):
         "x2_min_fs": x2_low,
         "x2_max_fs": x2_high,
         "clock_period_us": period * 1e6,
+        **boost,
     }, {"ends": ends, "cm1": cm1, "cm2": cm2, "bits": bits,
         "decided_at": decided_at[START_CYCLES:START_CYCLES + WINDOW_CYCLES], "x2": window_x2, "x1": window_x1, "window": window}
 
