@@ -30,7 +30,7 @@ xprobe_a probe_a xota1.xota.ya vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 nf=1
 xprobe_b probe_b xota1.xota.yb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xint2 vdd vss x1p x1n sum2p sum2n x2p x2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
-xota2 vdd vss sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota_core
+xota2 vdd vss sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota2_core
 xcmp vdd vss x2p x2n p1 decision decisionb comparator
 xload clk bs vss vss vdd vdd bs_registered sky130_fd_sc_hd__dfxtp_1
 xw_x1p x1p vss wire_short
