@@ -45,7 +45,7 @@ $(LAYOUTS) &: $(LAYOUT_SCRIPTS) design/layout/drawing.tcl design/layout/check.tc
 	  { grep -h '^error' build/layout/check.log; echo "error: see build/layout/check.log"; rm -f $(LAYOUTS); exit 1; }
 	@grep -h 'antenna violations$$' build/layout/check.log
 	@PYTHONPATH=python $(PYTHON) -m honedslew.wiring build/layout/ota.spice --inputs \
-	  --show sa:sb,xas:xbs,pa:pb,ta:tb,ya:yb || { rm -f $(LAYOUTS); exit 1; }
+	  --show sa:sb,xas:xbs,pa:pb,ta:tb,ya:yb,sda:sdb || { rm -f $(LAYOUTS); exit 1; }
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd out=doc/ota_core_layout.png

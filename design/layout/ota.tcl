@@ -52,9 +52,9 @@ dev MR3    nfet_01v8      0.42  15   1   vtrim  vtrim  vss
 dev MKA    nfet_01v8      0.42  8    1   pa     ib     vss
 dev MKB    nfet_01v8      0.42  8    1   pb     ib     vss
 dev MDA    pfet_01v8      0.42  0.5  1   xas    xas    vdd
-dev MDOA   pfet_01v8      0.42  0.5  1   ya     xas    vdd
+dev MDOA   pfet_01v8      0.42  0.5  1   ya     xas    sda
 dev MDB    pfet_01v8      0.42  0.5  1   xbs    xbs    vdd
-dev MDOB   pfet_01v8      0.42  0.5  1   yb     xbs    vdd
+dev MDOB   pfet_01v8      0.42  0.5  1   yb     xbs    sdb
 dev MBDA   nfet_01v8      0.6   0.25 1   ya     ya     vss
 dev MBOA   nfet_01v8      0.6   0.25 1   tail   ya     vss
 dev MBDB   nfet_01v8      0.6   0.25 1   yb     yb     vss
@@ -64,9 +64,11 @@ dev MGB    nfet_01v8      0.42  0.15 1   yb     p1     vss
 dev MOFFA  nfet_01v8      0.42  15   1   ya     ib     vss
 dev MOFFB  nfet_01v8      0.42  15   1   yb     ib     vss
 dev MSXA   nfet_01v8      0.42  0.15 1   xas    p1     kxa
-dev MKXA   nfet_01v8      0.42  8    1   kxa    ib     vss
+dev MKXA   nfet_01v8      0.42  2    1   kxa    ib     vss
 dev MSXB   nfet_01v8      0.42  0.15 1   xbs    p1     kxb
-dev MKXB   nfet_01v8      0.42  8    1   kxb    ib     vss
+dev MKXB   nfet_01v8      0.42  2    1   kxb    ib     vss
+dev MSDA   pfet_01v8      1     0.15 1   sda    p1     vdd
+dev MSDB   pfet_01v8      1     0.15 1   sdb    p1     vdd
 
 # FLOORPLAN, TOP TO BOTTOM
 # Each matched group is two rows, the A units left of centre in the upper row and right of it in
@@ -112,14 +114,15 @@ row boost up 0 s7 gb {- MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBOA MBDA MGA
 row smalla up {left boost} s7 gb {MOFFA MKA MKXA MSXA MR0}
 row smallb up {right boost} s7 gb {MR3 MSXB MKXB MKB MOFFB}
 next
-channel s7 {tail vss kxa|kxb pa pb r1 ya yb vtrim xas xbs vdd}
+channel s7 {tail vss kxa|kxb pa pb r1 ya yb vtrim xas xbs sda|sdb vdd}
 # The short excess-mirror devices need a wider gap, or their drain risers come too close. They
-# set only the boost strength, so the row has no dummies.
-row boostp down 0 s7 g8 {MDOA MDOA MDA MDOA MDOB MDB MDOB MDOB} 1.1
+# set only the boost strength, so the row has no dummies. The supply switches sit at the centre,
+# next to the p1 trunk, to keep p1 short below the xas and xbs gates.
+row boostp down 0 s7 g8 {MDOA MDOA MDA MDOA MSDA MSDB MDOB MDB MDOB MDOB} 1.1
 row sensepa down {left boostp} s7 g8 {- MPAM MPA MR1 -}
 row sensepb down {right boostp} s7 g8 {- MR2 MPB MPBM -}
 next
-channel g8 {xas pa r1 pb xbs}
+channel g8 {p1 xas pa r1 pb xbs}
 
 ring nwell {ptop pbot} s0
 ring psub {quadtop quadbottom} g4
@@ -139,14 +142,14 @@ lanes sensea right {ta xas pa}
 lanes senseb left {tb xbs pb}
 lanes bias left {vss ib}
 lanes bias right {vtrim}
-pairs boost {ya yb r1 -}
+pairs boost {ya yb r1 p1}
 
 finish
 foreach {net channel} {vdd s0 vss s3 inp g4 inn g4 outp s5 outn s5 ib g6 vctrl gc vtrim gc p1 gb} {
     pin $net $channel
 }
 foreach {net channel} {tail s5 ya gb yb gb da gp db gp xa gm xb gm ka s3 kb s3 ma s3 mb s3 sa s3 sb s3
-                       xas g8 xbs g8 pa g8 pb g8 ta s3 tb s3} {
+                       xas g8 xbs g8 pa g8 pb g8 ta s3 tb s3 sda s7 sdb s7} {
     pin $net $channel 0
 }
 save ota
