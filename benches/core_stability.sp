@@ -40,7 +40,7 @@ rinn in_source inn 10k
 iib vdd ib dc 5n
 
 * FIRST INTEGRATOR, FROZEN
-* The network of the first integrator: Cs1 0.5 pF, Ci1 2 x 0.5 pF and CL1 1.0 pF per side,
+* The network of the first integrator: Cs1 0.5 pF, Ci1 2 x 0.5 pF and CL1 1.1 pF per side,
 * with bottom-plate input switches, top-plate reset and transfer switches, DAC switches, and the
 * 0.4 pF hold-phase capacitor switched onto each summing node in p1.
 xsip inp p1d botp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,7 +56,7 @@ xslpb botp sellb vrefn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xci1p sump outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xci2p sump outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
-xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mf=1
+xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mf=1
 xsin inn p1d botn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsinb inn p1db botn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsrn topn p1 vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,7 +70,7 @@ xslnb botn sellb vrefp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 
 xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xci1n sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 xci2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
-xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mf=1
+xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 mf=1
 xhp sump p1 holdp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhpb sump p1b holdp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchp holdp 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1

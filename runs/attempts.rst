@@ -166,3 +166,12 @@ run with ``signoff sim`` of the stability bench.
    * - 3
      - As 1 with 16 boost units, schematic
      - 59.5 at ff_hot_low_supply (p2 boost)
+   * - 4
+     - As 3 on the extracted core (``signoff run signoff/crossings.toml``)
+     - 59.76 at ff_hot_low_supply (p2 boost)
+   * - 5
+     - As 4 with CL1 raised from 1.0 to 1.1 pF, extracted core
+     - 61.19 at ff_hot_low_supply (p2 boost); settling 0.52 mV at ff_hot_passives_high, as before
+
+Attempt 5 is kept. The hold-phase capacitor left the hold cases with margin to spare, so the load that the
+transfer phase wants no longer costs the hold phase.

@@ -97,10 +97,10 @@ gain 0.5 by ratio} 560 -80 0 0 0.2 0.2 {}
 N 620 0 700 0 {}
 N 700 0 760 0 {}
 N 700 0 700 30 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 60 0 0 {name=CLP model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 60 0 0 {name=CLP model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 90 0 0 {name=l26 lab=vss}
-T {CL1 1.0 pF, hold-phase margin
-against p2 settling} 730 40 0 0 0.2 0.2 {}
+T {CL1 1.1 pF, transfer-phase margin
+with the boost forced, against p2 settling} 730 40 0 0 0.2 0.2 {}
 T {N SIDE, MIRROR OF P} -60 440 0 0 0.3 0.3 {}
 N -80 600 -30 600 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 540 1 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -164,7 +164,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 590 600 3 0 {name=CIN[1:0] model=cap_mim_m3_1 
 N 620 600 700 600 {}
 N 700 600 760 600 {}
 N 700 600 700 570 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 540 2 0 {name=CLN model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 540 2 0 {name=CLN model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 510 0 0 {name=l52 lab=vss}
 
 T {HOLD-PHASE LOAD, P SIDE} 860 -160 0 0 0.3 0.3 {}
