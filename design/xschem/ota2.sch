@@ -65,11 +65,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -380 -160 0 0 {name=MCB L=0.5 W=10 nf=1 mult=
 C {devices/lab_pin.sym} -360 -160 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -400 -160 0 0 {name=l11 lab=vtrim}
 T {cascode, half W for a 42 nA peak} -350 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=2 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=2 W=1.17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -40 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} -400 -40 0 0 {name=l13 lab=xb}
-T {fixed 7/8 of sink
-L 2 keeps the xa pole high} -420 60 0 0 0.2 0.2 {}
+T {fixed part, L 2 keeps the xa pole high
+W 1.17 balances the sink at vctrl = vtrim} -420 60 0 0 0.2 0.2 {}
 N -360 -370 -360 -280 {}
 N -360 -280 -360 -190 {}
 N -360 -280 -300 -280 {}
@@ -81,11 +81,11 @@ C {devices/lab_pin.sym} -560 -160 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -600 -160 0 0 {name=l16 lab=vctrl}
 T {cmfb steering, lvt for headroom
 W 2 for a light vctrl} -550 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -40 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -600 -40 0 0 {name=l18 lab=xb}
-T {steered 1/4, half kept
-L 2 as the sink} -620 60 0 0 0.2 0.2 {}
+T {steered half of the sink
+reaches the CM spread of 8 um2 mirrors} -620 60 0 0 0.2 0.2 {}
 N -560 -190 -560 -280 {}
 N -560 -280 -360 -280 {}
 N -560 -130 -560 -100 {}
@@ -145,11 +145,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=MCA L=0.5 W=10 nf=1 mult=1
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 400 -160 0 1 {name=l34 lab=vtrim}
 T {cascode, half W for a 42 nA peak} 240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=2 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=2 W=1.17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -40 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 -40 0 1 {name=l36 lab=xa}
-T {fixed 7/8 of sink
-L 2 keeps the xa pole high} 300 60 0 0 0.2 0.2 {}
+T {fixed part, L 2 keeps the xa pole high
+W 1.17 balances the sink at vctrl = vtrim} 300 60 0 0 0.2 0.2 {}
 N 360 -370 360 -280 {}
 N 360 -280 360 -190 {}
 N 360 -280 300 -280 {}
@@ -161,11 +161,11 @@ C {devices/lab_pin.sym} 560 -160 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 600 -160 0 1 {name=l39 lab=vctrl}
 T {cmfb steering, lvt for headroom
 W 2 for a light vctrl} 470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 600 -40 0 1 {name=l41 lab=xa}
-T {steered 1/4, half kept
-L 2 as the sink} 540 60 0 0 0.2 0.2 {}
+T {steered half of the sink
+reaches the CM spread of 8 um2 mirrors} 540 60 0 0 0.2 0.2 {}
 N 560 -190 560 -280 {}
 N 560 -280 360 -280 {}
 N 560 -130 560 -100 {}
