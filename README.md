@@ -9,8 +9,9 @@ step alone. A sinc3 decimator turns the bitstream into 16-bit words at 1024 S/s.
 [doc/datasheet.rst](doc/datasheet.rst).
 
 The first integrator's core (the OTA with its adaptive bias, and its switched-capacitor CMFB) is drawn in Magic,
-and every testbench simulates both OTAs from its extracted netlist. The other blocks are simulated from their
-schematics with estimated wire loads.
+and every testbench simulates it from its extracted netlist. The second integrator has a smaller core of the same
+topology (ota2) with the same drawn CMFB, and it and the other blocks are simulated from their schematics with
+estimated wire loads.
 
 ```
             +-------- sc_int1 -------+         +-------- sc_int2 -------+
@@ -18,7 +19,7 @@ schematics with estimated wire loads.
             +----^-------------------+         +----^-------------------+                    |
                  +-- vrefp/vrefn by selh, sell <-----+------------------ clkgen <-------------+
  clk --> clkgen --> p1 p1b p1d p1db p2 p2b p2d p2db --> switches, CMFB, comparator clock;  q --> bs
- ibias --> bias --> ib1 (5 nA), ib2 (2.5 nA)
+ ibias --> bias --> ib1 (5 nA), ib2
 ```
 
 The loop is the Boser-Wooley form with two delaying integrators of gain 0.5, so STF = z^-2 and NTF = (1 - z^-1)^2.
@@ -140,14 +141,14 @@ Known open points that no row catches yet:
 
 | Path | Contents |
 |---|---|
-| `design/xschem/` | leaf cells as xschem schematics drawn by topology: bias, ota, cmfb, sc_int1, sc_int2, comparator, clkgen |
-| `design/spice/honedslew.sp` | the level above in hand-written SPICE: ota_core (ota and cmfb joined through vctrl and vtrim), the modulator core and macro, with estimated wire loads between blocks |
-| `design/layout/ota_core.tcl` | the Magic script that draws the ota and cmfb cells; `make layout` writes them into `build/layout/` |
+| `design/xschem/` | leaf cells as xschem schematics drawn by topology: bias, ota, ota2, cmfb, sc_int1, sc_int2, comparator, clkgen |
+| `design/spice/honedslew.sp` | the level above in hand-written SPICE: ota_core and ota2_core (each OTA joined to a cmfb through vctrl and vtrim), the modulator core and macro, with estimated wire loads between blocks |
+| `design/layout/` | one Magic script a drawn cell (`ota.tcl`, `cmfb.tcl`), the drawing procedures they share (`drawing.tcl`) and the flat extraction with the antenna check (`check.tcl`); `make layout` writes the cells into `build/layout/` |
 | `design/rtl/honedslew_sinc3.sv` | the sinc3 decimator in SystemVerilog |
-| `benches/` | ngspice testbenches: modulator, settling, stability, noise, the OTA1 offset draw, and the core's own stability deck; `benches/characterise/` holds the block decks behind the model's parameters, and `benches/decimator/` the decimator's testbenches |
+| `benches/` | ngspice testbenches: modulator, settling, stability, noise, clock generator, comparator, the OTA1 offset draw, the modulator with time points through every edge, and the core's own stability deck; `benches/characterise/` holds the block decks behind the model's parameters, and `benches/decimator/` the decimator's testbenches |
 | `python/honedslew/` | the measurements that the benches' post scripts make, the characterisation, the behavioural model (`model.py`), its SNDR bench, the agreement bench and the decimator bench, with tests in `tests/` |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the decimator on sky130hd |
-| `signoff/` | the sign-off configurations (`honedslew.toml` for the modulator, `ota_core.toml` for the drawn core), their locked limits and the list of open items (`signoff/pending`) |
+| `signoff/` | the sign-off configurations (`honedslew.toml` for the modulator, `ota_core.toml` for the drawn core, `crossings.toml` for the short benches at the crossings of the specification's ranges), the locked limits (`sc_int1.limits.toml` waits for the drawn first-integrator network) and the list of open items (`signoff/pending`) |
 | `doc/` | the datasheet with its generated tables and plots, the design review table, design notes and the layout picture |
 | `runs/` | recorded runs made outside CI, misses included, and the attempts on unmet rows |
 | `tools/` | scripts and the crossing configuration behind the recorded runs, the layout picture script and the datasheet generator |
@@ -155,13 +156,25 @@ Known open points that no row catches yet:
 
 ## Layout
 
-The first integrator's core is drawn as two cells, ota (116.9 by 99.1 um) and cmfb (28.5 by 26.1 um), by
-`design/layout/ota_core.tcl` from the PDK's own device generators and plain wires. The input pair is split into
-four fingers a side in a common-centroid quad (ABBA over BAAB). The PMOS loads and mirrors of both sides share one
-interdigitated row, and so do the NMOS cross mirrors and sinks. Each matched row has dummies at its ends and each
-matched group its own guard ring. The two inputs are wired as mirror images and extract to 26.2 fF each. Both cells
-pass Magic and KLayout DRC and netgen LVS in `signoff run signoff/ota_core.toml`, and the modulator configuration
-simulates them from their extracted netlists (ota 679 fF and cmfb 62 fF of wiring).
+The first integrator's core is drawn as two cells, ota (124.0 by 147.8 um) and cmfb (28.5 by 26.1 um), by
+`design/layout/ota.tcl` and `design/layout/cmfb.tcl` from the PDK's own device generators and plain wires, with
+the procedures they share in `design/layout/drawing.tcl`. Each row is placed beside another row and each trunk is
+taken from the row boxes, so a change of a device's size moves its neighbours with it.
+
+- The input pair is split into four units a side in a common-centroid quad (ABBA over BAAB), and the PMOS loads and
+  mirrors, the NMOS cascodes and the NMOS cross mirrors and sinks are each drawn as two-row common-centroid groups,
+  with the A units left of centre in the upper row and right of it in the lower one.
+- Every matched row has dummies at its ends. The bias row is T T B T B T T, with the sensing tails at its ends.
+- Every guard ring carries metal 1 with contacts about every 2 um and is tied to its rail at both ends.
+- A vss track runs between the two inputs. Between them they couple by 1.2 fF, and each sees 31.4 and 31.8 fF in
+  differential mode and 28.9 and 29.3 fF in common mode.
+- Each layout build extracts both cells flat and prints the capacitance of every matched pair, and fails where
+  da/db, xa/xb, ka/kb, ma/mb or outp/outn are more than 2 % apart (the widest is ma/mb at 1.5 %). It also runs
+  Magic's antenna check on both cells and fails on any violation. The kit on this machine has no KLayout antenna
+  deck, so that check stands in for it (`signoff/pending`).
+
+Both cells pass Magic and KLayout DRC and netgen LVS in `signoff run signoff/ota_core.toml`, and the modulator
+configuration simulates them from their extracted netlists (ota 888 fF and cmfb 65 fF of wiring).
 
 ![ota (left) and cmfb (right)](doc/ota_core_layout.png)
 
@@ -177,7 +190,8 @@ corner for all three inputs, printing its figures. `make test` runs everything t
 | Target | Run |
 |---|---|
 | `make ota1-mismatch` | 30 mismatch draws of OTA1 on the extracted core: offset, idle current, output common mode |
-| `make crossings` | the settling, stability, noise and modulator benches at the crossings of the supply, temperature and passive ranges (`tools/crossings.toml`) |
+| `make crossings` | the modulator at input 0.5 at the crossings of the supply, temperature and passive ranges (`tools/crossings.toml`); the short benches there are signed off in CI |
+| `make fine-edges` | one modulator run at tt with time points through every clock edge, beside a normal run (`runs/fine_edges.txt`) |
 | `make runtime` | CPU time of every 288-cycle modulator run at each corner and draw |
 | `make converged` | the typical modulator runs at a tighter ngspice tolerance |
 | `make layout-png` | the layout picture in `doc/` |
