@@ -5,7 +5,7 @@ honedslew first OTA core loop stability testbench, four frozen cases
 * FROZEN PHASE AND BOOST
 * hold=1 freezes the hold phase p1, hold=0 the transfer phase p2 with the DAC on vrefp.
 * boost=1 forces 50 nA into the boost diode node ya alone, beyond the largest boost seen in a
-* transient (about 730 nA of tail at ss_cold, 46 nA a diode over sixteen output units). The
+* transient (about 550 nA of tail at ss_cold, 46 nA a diode mirrored twelve times). The
 * current enters ahead of the gate that holds the boost off during p1, so in the hold cases the
 * circuit itself shunts it and the tail stays idle.
 * The core has its own supply source, and its current is printed in every case.

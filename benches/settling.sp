@@ -18,7 +18,7 @@ honedslew first integrator settling testbench, largest and half-scale steps from
 * INTEGRATOR RIG
 * A kit nfet across each Ci holds x1 at zero until it is released, because the power-up leaves a
 * differential charge on Ci that the forced decisions never remove. The probe pins carry the current
-* of one more boost output unit on each boost diode node of OTA1 (1.3 fF on about 20 fF), which
+* of one more boost output unit on each boost diode node of OTA1 (1 fF on about 20 fF), which
 * reads the boost where the extracted core has no device names to save.
 .subckt settling_rig vdd probe_a probe_b vss inp inn vrefp vrefn vcm ibias clk q reset
 xbias vdd vss ibias ib1 ib2 bias
@@ -26,8 +26,8 @@ xclk vdd vss clk q p1 p1b p1d p1db p2 p2b p2d p2db selh selhb sell sellb bs clkg
 xint1 vdd vss inp inn sum1p sum1n x1p x1n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int1
 xota1 vdd vss sum1n sum1p x1p x1n vcm ib1 p1 p1b p2 p2b ota_core
-xprobe_a probe_a xota1.xota.ya vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xprobe_b probe_b xota1.xota.yb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xprobe_a probe_a xota1.xota.ya vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.25 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xprobe_b probe_b xota1.xota.yb vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.25 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 xint2 vdd vss x1p x1n sum2p sum2n x2p x2n vrefp vrefn vcm
 + p1 p1b p1d p1db p2 p2b selh selhb sell sellb sc_int2
 xota2 vdd vss sum2n sum2p x2p x2n vcm ib2 p1 p1b p2 p2b ota2_core

@@ -6,7 +6,7 @@ honedslew integrator loop stability testbench, four frozen cases per loop
 * FROZEN PHASE AND BOOST
 * hold=1 freezes the hold phase p1, hold=0 the transfer phase p2 with the DAC on vrefp.
 * boost=1 forces current into one boost diode, beyond the largest boost seen in a transient
-* (about 730 nA of tail in OTA1 at ss_cold, 46 nA a diode over sixteen output units, and
+* (about 550 nA of tail in OTA1 at ss_cold, 46 nA a diode mirrored twelve times, and
 * 35 nA in OTA2). The current enters ahead of the gate that
 * holds the boost off during p1, so in the hold cases the circuit itself keeps the tail idle.
 * Each OTA has its own supply source, and its current is printed in every case.

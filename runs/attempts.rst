@@ -175,3 +175,44 @@ run with ``signoff sim`` of the stability bench.
 
 Attempt 5 is kept. The hold-phase capacitor left the hold cases with margin to spare, so the load that the
 transfer phase wants no longer costs the hold phase.
+   * - 6
+     - As 5 with the boost output units at three quarters of the diode's width (12 in effect), extracted core
+     - 58.91 at ff_hot (p2 boost), 64.0 at tt, 60.16 at ff_hot_low_supply
+
+The transfer phase with the boost forced at 50 nA a diode sets the margin at ff_hot. More CL1 or fewer boost units
+would raise it at the cost of settling and of power, which has no margin left, so the 60-degree target stays
+missed at ff_hot and is listed in ``signoff/pending``.
+
+Power at tt, 1.8 V, input 0
+---------------------------
+
+Our own target is 0.45 uW, nominal and in both mismatch draws, at every input, against the specification's
+0.5 uW. Each attempt is one ``signoff sim signoff/honedslew.toml modulator --corner tt --samples 0 --at input_fs=0``
+on the extracted core of its own layout build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - power_uw (OTA1 current)
+   * - 1
+     - OTA2's own smaller core, CL2 0.25 pF, ib2 1.56 nA, with OTA1 as it was before the margin work
+     - 0.403 (OTA1 151 nA)
+   * - 2
+     - The margin work on OTA1 and the first integrator: sensing reset in p1 (4 nA), 16 boost units, half of each
+       sink steered, W 40 cascodes, 0.4 pF hold capacitor, CL1 1.1 pF
+     - 0.513 (213 nA)
+   * - 3
+     - As 2 with the boost units at three quarters of the diode's width
+     - 0.519 (215 nA)
+   * - 4
+     - As 3 with the sensing reset at L 4 and at L 8 (about 2 nA and 1 nA)
+     - 0.514 and 0.511 (213 and 211 nA)
+   * - 5
+     - As 3 with ib1 cut from 5 to 4 nA (bias M1 at W 3.2)
+     - 0.502 (207 nA)
+
+Neither the boost's gain nor the reset current nor the bias moves OTA1's current much, so the extra 60 nA is
+charge that the class-A core moves, not current that it idles at. The quiescent supply of OTA1 in the stability
+bench rose from 103 to 121 nA in p2 and 131 nA in p1.

@@ -15,11 +15,11 @@ dev MPOB   pfet_01v8      3.5   4    1   outn   db     vdd
 dev MPXB   pfet_01v8      3.5   4    1   xb     db     vdd
 # cross mirrors and CMFB sinks, two units each
 dev MNXA   nfet_01v8      2     7    1   ka     xa     vss
-dev MNMA   nfet_01v8      1.33  7    1   ma     xa     vss
-dev MNSA   nfet_01v8      1.33  7    1   sa     xa     vss
+dev MNMA   nfet_01v8      1.77  7    1   ma     xa     vss
+dev MNSA   nfet_01v8      0.5   7    1   sa     xa     vss
 dev MNXB   nfet_01v8      2     7    1   kb     xb     vss
-dev MNMB   nfet_01v8      1.33  7    1   mb     xb     vss
-dev MNSB   nfet_01v8      1.33  7    1   sb     xb     vss
+dev MNMB   nfet_01v8      1.77  7    1   mb     xb     vss
+dev MNSB   nfet_01v8      0.5   7    1   sb     xb     vss
 # cascodes and CMFB steering, two units each
 dev MXCA   nfet_01v8_lvt  10    0.5  2   xa     vtrim  ka
 dev MCA    nfet_01v8_lvt  10    0.5  2   outn   vtrim  ma
@@ -56,9 +56,9 @@ dev MDOA   pfet_01v8      0.42  0.5  1   ya     xas    sda
 dev MDB    pfet_01v8      0.42  0.5  1   xbs    xbs    vdd
 dev MDOB   pfet_01v8      0.42  0.5  1   yb     xbs    sdb
 dev MBDA   nfet_01v8      0.6   0.25 1   ya     ya     vss
-dev MBOA   nfet_01v8      0.6   0.25 1   tail   ya     vss
+dev MBOA   nfet_01v8      0.45  0.25 1   tail   ya     vss
 dev MBDB   nfet_01v8      0.6   0.25 1   yb     yb     vss
-dev MBOB   nfet_01v8      0.6   0.25 1   tail   yb     vss
+dev MBOB   nfet_01v8      0.45  0.25 1   tail   yb     vss
 dev MGA    nfet_01v8      0.42  0.15 1   ya     p1     vss
 dev MGB    nfet_01v8      0.42  0.15 1   yb     p1     vss
 dev MOFFA  nfet_01v8      0.42  15   1   ya     ib     vss

@@ -13,7 +13,7 @@ N -300 -80 220 -80 {}
 N -220 -30 -220 -80 {}
 N 20 -30 20 -80 {}
 N 220 -30 220 -80 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 1 {name=M1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 1 {name=M1 L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l1 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mref L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l2 lab=vdd}
@@ -32,7 +32,7 @@ N 220 30 220 140 {}
 T {5 nA reference
 W/L 0.5, near weak inversion (gm/Id 17)
 32 um2 for 3 % copy spread (1 sigma)} -40 200 0 0 0.2 0.2 {}
-T {1:1 copy
+T {4/5 copy, ib1 4 nA, set by OTA1's power
 L 8 for output resistance
 at 0.3 to 0.6 V} -340 200 0 0 0.2 0.2 {}
 T {OTA2's own core, 1.56 nA

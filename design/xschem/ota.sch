@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} -360 -160 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -400 -160 0 0 {name=l11 lab=vtrim}
 T {cascode, 0.2 V under it at idle
 W 40 keeps 77 mV at the boost peak, ss_cold} -350 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -40 0 0 {name=MNMB[1:0] L=7 W=1.77 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -40 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} -400 -40 0 0 {name=l13 lab=xb}
-T {fixed half of sink, two fingers
-with the steered half, matches MNXB} -420 60 0 0 0.2 0.2 {}
+T {fixed 7/8 of sink, two fingers as drawn
+W trimmed for balance on the extracted core} -420 60 0 0 0.2 0.2 {}
 N -360 -370 -360 -280 {}
 N -360 -280 -360 -190 {}
 N -360 -280 -300 -280 {}
@@ -83,11 +83,11 @@ C {devices/lab_pin.sym} -560 -160 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -600 -160 0 0 {name=l16 lab=vctrl}
 T {cmfb steering
 lvt for headroom} -550 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -40 0 0 {name=MNSB[1:0] L=7 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -40 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -600 -40 0 0 {name=l18 lab=xb}
-T {steered half of sink
-CMFB range about 33 %} -620 60 0 0 0.2 0.2 {}
+T {steered 1/4
+half kept, a steered half cost power} -620 60 0 0 0.2 0.2 {}
 N -560 -190 -560 -280 {}
 N -560 -280 -360 -280 {}
 N -560 -130 -560 -100 {}
@@ -147,11 +147,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=MCA L=0.5 W=40 nf=1 mult=1
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 400 -160 0 1 {name=l34 lab=vtrim}
 T {cascode, as MCB} 240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -40 0 1 {name=MNMA[1:0] L=7 W=1.77 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -40 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 -40 0 1 {name=l36 lab=xa}
-T {fixed half of sink, two fingers
-with the steered half, matches MNXB} 300 60 0 0 0.2 0.2 {}
+T {fixed 7/8 of sink, two fingers as drawn
+W trimmed for balance on the extracted core} 300 60 0 0 0.2 0.2 {}
 N 360 -370 360 -280 {}
 N 360 -280 360 -190 {}
 N 360 -280 300 -280 {}
@@ -163,11 +163,11 @@ C {devices/lab_pin.sym} 560 -160 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 600 -160 0 1 {name=l39 lab=vctrl}
 T {cmfb steering
 lvt for headroom} 470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=7 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -40 0 1 {name=MNSA[1:0] L=7 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 600 -40 0 1 {name=l41 lab=xa}
-T {steered half of sink
-CMFB range about 33 %} 540 60 0 0 0.2 0.2 {}
+T {steered 1/4
+half kept, a steered half cost power} 540 60 0 0 0.2 0.2 {}
 N 560 -190 560 -280 {}
 N 560 -280 360 -280 {}
 N 560 -130 560 -100 {}
@@ -282,14 +282,14 @@ N -1240 -40 -1240 -100 {}
 N -1240 -100 -1320 -100 {}
 N -1320 -10 -1320 40 {}
 T {boost diode} -1340 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1160 -40 0 0 {name=MBOA[15:0] L=0.25 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1160 -40 0 0 {name=MBOA[15:0] L=0.25 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1140 -40 0 1 {name=l69 lab=vss}
 N -1140 -70 -1140 -120 {}
 C {devices/lab_pin.sym} -1140 -120 0 1 {name=l70 lab=tail}
 N -1140 -10 -1140 40 {}
-T {boost x 16, the slew ends by 3 us
-more costs p2 margin at ff_hot
-short for a light gate} -1200 60 0 0 0.2 0.2 {}
+T {boost x 12 as 16 units of 3/4 the diode
+the slew ends by 3 us, more costs power
+and p2 margin at ff_hot, short for a light gate} -1200 60 0 0 0.2 0.2 {}
 T {SENSE B, EXCESS OF INN OVER INP} 1300 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -400 0 0 {name=MPB L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -400 0 1 {name=l71 lab=vdd}
@@ -373,13 +373,12 @@ N 1240 -40 1240 -100 {}
 N 1240 -100 1320 -100 {}
 N 1320 -10 1320 40 {}
 T {boost diode} 1260 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -40 0 1 {name=MBOB[15:0] L=0.25 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -40 0 1 {name=MBOB[15:0] L=0.25 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -40 0 0 {name=l90 lab=vss}
 N 1140 -70 1140 -120 {}
 C {devices/lab_pin.sym} 1140 -120 0 0 {name=l91 lab=tail}
 N 1140 -10 1140 40 {}
-T {boost x 16
-short for a light gate} 1080 60 0 0 0.2 0.2 {}
+T {boost x 12, as MBOA} 1080 60 0 0 0.2 0.2 {}
 T {TRIM BIAS REPLICA} 60 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 200 0 1 {name=MR1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 100 200 0 0 {name=l92 lab=vdd}
