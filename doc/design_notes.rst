@@ -96,6 +96,22 @@ Hold-phase margin set by the mirror poles
   feedback factor and leaves p2 as it was. It floats in p2, so it carries no offset charge from phase to phase. The
   hold case rose by about 8 degrees (66.5 degrees at tt).
 
+Reset current that cancelled itself in the extracted core
+  On the schematic the p1 reset of the sensing node (1 nA, the same ib copy as the keep-alive of pa) moved the
+  boost's onset to 0.1 us, but on the extracted core it stayed at 2.7 us. At balance the keep-alive makes the
+  subtraction mirror source 1 nA more than the sensing pair sinks, so a 1 nA reset leaves nothing for MDA, and xas
+  carries about 36 fF of wiring. The reset is now about 4 nA (L 2), and a switch on p1 takes the excess mirror's
+  supply away in p1, so the reset is not copied three times into the shorted boost node. A schematic run with 40 fF
+  added on xas and xbs gave an onset of 0.2 to 0.3 us.
+
+Power over the specification's limit after the margin work
+  The modulator at tt took 0.513 uW with the margin work in, against 0.403 uW with OTA1 as it was, and OTA1 drew
+  211 nA against 151 nA. Three quarters of the boost gain, a weaker sensing reset, ib1 at 4 nA and a quarter-steered
+  CMFB each moved OTA1 by 2 to 8 nA (``runs/attempts.rst``). Averaged over 100 cycles, OTA1's supply rises to about
+  790 nA 4 to 5 us into p2 and decays over the next 7 us, so the extra current is charge that the class-A core moves
+  in p2, not idle current. The cause was not found. ib1 at 4 nA with the quarter-steered CMFB gives 0.493 uW, which
+  holds the row, and the half-steered CMFB went back.
+
 Layout
 ------
 

@@ -229,15 +229,17 @@ modulator run of one sign-off run. Each finding below carries its failing case f
    * - R28
      - OTA2 ran OTA1's offset-sized core at half the bias, and mismatch draw 2 took 0.512 uW.
      - major
-     - OTA2 has its own smaller core (``design/xschem/ota2.sch``, still a schematic), with CL2 and ib2 cut. Every
-       modulator run prints each OTA's boost current at the end of p2.
-     - The ``power`` row, the mismatch draws of the modulator bench, and the pending list where a draw is over our
-       0.45 uW target.
+     - OTA2 has its own smaller core (``design/xschem/ota2.sch``, still a schematic), with CL2 cut to 0.25 pF and
+       ib2 to 1.56 nA, which took the macro to 0.403 uW with OTA1 as it was. The margin work on OTA1 then raised
+       it to 0.51 uW, and ib1 is cut to 4 nA to hold the specification's 0.5 uW (0.493 uW at tt, input 0). Every
+       modulator run prints each OTA's boost current at the end of p2. The dead-band edge of OTA1 was not moved.
+     - The ``power`` row, and the pending list for our 0.45 uW target, which is missed.
    * - R29
      - The CMFB steered a quarter of each sink, and one of 30 OTA1 draws sat at -52.9 mV.
      - major
-     - The steered and fixed halves of each sink are now equal units, so the CMFB reaches about 33 % of the sink.
-     - ``make ota1-mismatch`` and the ``startup`` row.
+     - Equal fixed and steered units (half of each sink steered) were built and then reverted, because OTA1's
+       power had no margin left. OTA2 steers half of its sink, because its smaller mirrors need the range.
+     - Not answered for OTA1; the pending list says so.
    * - R30
      - The comparator's winning latch node dipped to 0.73 V while its buffers tripped at 0.62 to 0.68 V.
      - minor

@@ -19,7 +19,7 @@ estimated wire loads.
             +----^-------------------+         +----^-------------------+                    |
                  +-- vrefp/vrefn by selh, sell <-----+------------------ clkgen <-------------+
  clk --> clkgen --> p1 p1b p1d p1db p2 p2b p2d p2db --> switches, CMFB, comparator clock;  q --> bs
- ibias --> bias --> ib1 (5 nA), ib2
+ ibias --> bias --> ib1 (4 nA), ib2 (1.56 nA)
 ```
 
 The loop is the Boser-Wooley form with two delaying integrators of gain 0.5, so STF = z^-2 and NTF = (1 - z^-1)^2.
@@ -27,103 +27,76 @@ The mean of 2 bs - 1 equals the input over full scale (0.6 V differential peak).
 
 ## Results
 
-The extracted figures below are from the `signoff run signoff/honedslew.toml` and `signoff run
-signoff/ota_core.toml` of one `.ci/run` on a clean clone of revision 021c678 (later commits changed documents
-and the list of open items only). It simulates ota and cmfb from their extracted layout and the other blocks from their schematics, and the
-model takes its parameters from the same netlists. The schematic figures are from `signoff sim ... --schematic` for
-every transistor bench at the three corners on nominal devices, run on the same circuits before the model landed.
-Each figure is the worst over the corners, inputs and draws of its row. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Both sign-off runs end SIGNOFF PASS. The stretch rows gate nothing, and the
-one that is missed, with every other open point, is listed in `signoff/pending`.
+The figures below are from the extracted core (ota and cmfb from their layout) with the other blocks on their
+schematics. The whole sign-off of this revision was not run to its end before these notes were written, so each
+figure names the run that made it:
 
-| Row | Limit | Extracted | Where | Schematic | Status |
+- (a) `signoff run signoff/crossings.toml` with the boost units at full width and CL1 at 1.1 pF, before ib1 was cut
+  to 4 nA and the CMFB went back to a quarter of the sink;
+- (b) `signoff sim` of the bench at the corners named, with ib1 at 4 nA and the CMFB steering half of the sink;
+- (c) `signoff sim signoff/honedslew.toml modulator --corner tt --at input_fs=0` on the circuit of this revision;
+- (d) `signoff run signoff/ota_core.toml` with the CMFB steering half of the sink (the core's own margin does not
+  depend on the ib1 copy, which is outside the core);
+- (e) the CI run on revision 021c678, before this work, for the rows that no later run repeated.
+
+| Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Bitstream mean error, typical | at most 0.02 | 0.0078 | tt, input -0.5 | 0 | met |
-| Bitstream mean error | at most 0.02 | 0.0078 | tt, input -0.5 | 0.0078 (ff_hot) | met |
-| Bitstream mean error, mismatch | at most 0.02 | 0.0078 | tt, input -0.5, draw 2 | not run | met |
-| Decisions against the run's threshold (own row) | none | 0 | every corner and input | 0 | met |
-| Decisions against the run's threshold, mismatch (own row) | none | 0 | both draws, every input | not run | met |
-| Common-mode error at cycle 32 | at most 50 mV | 18.1 mV | ss_cold, input 0.5 | 18.1 mV (ff_hot) | met |
-| Power at 1.8 V, 27 C | at most 0.5 uW | 0.479 uW | tt, input 0 | 0.462 uW | met |
-| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.6 uVrms | ff_hot | 42.1 uVrms | met |
-| Settling error of the first integrator | at most 1 mV | 0.65 mV | tt | 0.59 mV (tt) | met |
-| Phase margin, first integrator | at least 55 deg | 55.9 deg | ff_hot, p1 hold, idle | 57.8 deg | met |
-| Phase margin, second integrator | at least 55 deg | 67.7 deg | ff_hot | 68.0 deg | met |
-| Common-mode phase margin, first integrator | at least 55 deg | 87.9 deg | tt | 88.7 deg | met |
-| Common-mode phase margin, second integrator | at least 55 deg | 87.1 deg | tt | 88.0 deg | met |
-| Offset, untrimmed (stretch) | none | 1.05 and 1.36 mV | tt, input 0, the two draws | not run | printed |
-| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 56.1 deg | ff_hot | 58.0 deg | met |
-| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 68.3 dB | ss_cold | not run | met |
-| SNDR advantage over a constant tail (model, stretch) | at least 15 dB | 14.8 dB | ff_hot (20.0 at tt, 26.2 at ss_cold) | not run | missed, printed |
-| SNDR at 65.536 kHz (model, stretch) | at least 62 dB | 75.9 dB | ff_hot | not run | met |
-| Model against transistor bitstream mean (model against the extracted core) | at most 0.02 | 0.0078 | tt, input -0.5 | not run | met |
-| Decisions in the agreement runs (own row) | none | 0 | every corner and input | not run | met |
-| Decimator words against the numpy sinc3, Icarus and Verilator | no failure | 0 of 447 words in each | RTL | | met |
-| Unknown output bits after reset, Icarus | none | 0 over 2808 clock edges | RTL | | met |
-| Routing violations of the decimator | none | 0 | routed, sky130hd | | met |
-| Setup and hold slack of the decimator, slow and fast corners, 5 % derate | at least 0 ns | 10257 ns and 0.091 ns | routed, sky130hd | | met |
+| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.55 mV | ss_cold | (b) | met |
+| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.52 mV | ff, 70 C, 1.62 V, passives low | (b) | met |
+| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 58.7 deg | ff_hot, p2, boost forced | (b) | met, our target missed |
+| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 59.9 deg | ff, 70 C, 1.62 V, passives low | (b) | met, our target missed |
+| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 58.8 deg | ff_hot | (d) | met |
+| Phase margin, second integrator | at least 55 deg | 63.3 deg | ss, 0 C, 1.62 V, passives low | (a) | met |
+| Common-mode phase margins | at least 55 deg | 84.9 deg | ss, 0 C, 1.62 V, passives low | (a) | met |
+| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.3 uVrms | ff, 70 C, 1.62 V, passives low | (a) | met |
+| Power at 1.8 V, 27 C | at most 0.5 uW (ours 0.45 uW) | 0.493 uW | tt, input 0 | (c) | met, our target missed |
+| Decisions against the run's threshold (own row) | none | 0 | tt, input 0 | (c) | met |
+| Common-mode error at cycle 32 | at most 50 mV | 17.9 mV | tt, input 0 | (c) | met |
+| Bitstream mean error | at most 0.02 | 0 | tt, input 0 | (c) | met |
+| Clock non-overlap gap (own row) | at least 2 ns | 2.20 ns | ff_hot | clkgen bench, before the OTA work | met |
+| Fall of p1d and p2d after p1 and p2 (own row) | at least 1 ns | 1.23 ns | ff_hot | clkgen bench, before the OTA work | met |
+| Comparator buffer margin (own row) | at least 150 mV | 164 mV | ss_cold | comparator bench, before the OTA work | met |
+| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 69.4 dB | tt | `make model` with OTA2's own core, before the OTA1 work | met |
+| The model's other rows, the bitstream mean at ss_cold, ff_hot and in the draws, the agreement | as locked | see (e) | | (e) | met then, not repeated |
+
+In the settling bench the boost of OTA1 starts 0.2 to 0.7 us into p2 where the sensing reset acts (2.5 us at
+ss_cold), and falls to a tenth of its peak 6 to 10 us in. At the crossings OTA1 also leaves 0.35 to 0.52 mV.
+
+The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (run (c)):
+
+| Block | Current (nA) | Power (nW) |
+|---|---|---|
+| OTA1 with its CMFB and adaptive bias | 201.4 | 362.4 |
+| OTA2 with its CMFB and adaptive bias | 37.3 | 67.1 |
+| clkgen | 21.7 | 39.1 |
+| bias, with the 5 nA reference | 11.2 | 20.2 |
+| comparator | 2.2 | 3.9 |
+| integrator switches | 0.04 | 0.1 |
+| total | 273.8 | 492.9 |
+
+OTA1 draws about 60 nA more than before the margin work, most of it while it moves charge in p2 (its quiescent
+supply is 121 nA in p2 and 131 nA in p1). Neither the boost's gain, nor the sensing reset, nor the bias current
+explains it (`runs/attempts.rst`), so ib1 is cut from 5 to 4 nA to hold the specification's power row, and our
+0.45 uW target stays open in `signoff/pending`.
 
 The noise figure is the root sum of three terms at ff_hot: kT/C of Cs1, OTA white noise sampled at the end of p2 and
 folded into the band (from the white floor below the loop's crossover and the measured tau), and the OTA noise inside
 the band from .noise referred to its input. ngspice has no periodic noise analysis, so this is an estimate.
 
-In the first integrator's stability cases the boost is forced into its boost diode. During p1 the circuit holds
-the boost off, so the hold cases run at the quiescent tail (the OTA's supply current stays at about 102 nA at tt),
-and the worst case is the hold phase at idle. In p2 the forced boost raises the OTA's supply about nine times.
+In the first integrator's stability cases the boost is forced into its boost diode at 50 nA, beyond the 46 nA of
+the largest transient. During p1 the circuit holds the boost off, so the hold cases run at the quiescent tail, and a
+0.4 pF capacitor switched onto each summing node in p1 keeps them well above the transfer phase. The worst case is
+now the transfer phase with the boost forced.
 
-The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (extracted core,
-tt, input 0, the CI run):
+The earlier CI run (e) also recorded the integrator states, the decision thresholds, the mismatch draws and the
+model; those tables are in the datasheet, which has not been generated again from a run of this revision. One
+modulator run at tt with time points through every clock edge (`make fine-edges`, `runs/fine_edges.txt`) gives
+the same bitstream mean and decisions as the normal run, with x1 and x2 inside a smaller range, so part of the
+states' excess over the ideal loop comes from the simulator.
 
-| Block | Current (nA) | Power (nW) |
-|---|---|---|
-| OTA1 with its CMFB and adaptive bias | 152.4 | 274.3 |
-| OTA2 with its CMFB and adaptive bias | 78.5 | 141.4 |
-| clkgen | 20.4 | 36.8 |
-| bias, with the 5 nA reference | 12.5 | 22.5 |
-| comparator | 2.1 | 3.7 |
-| integrator switches | 0.04 | 0.1 |
-| total | 266.0 | 478.8 |
-
-The comparator draws 1.6 to 2.5 nA at every corner and in both draws. The six mismatch runs take 0.453 to 0.512 uW
-at tt. Draw 2 at input 0 takes 0.512 uW, over 0.5 uW. The power row is judged on nominal devices at tt, as the
-specification states it, and that draw is listed in `signoff/pending`.
-
-Every modulator run finds the x2 level that best separates its decisions (the comparator's offset in that run) and
-counts the decisions more than 5 mV on its wrong side. No run has any, at every corner and input and in both draws.
-The nominal thresholds lie within 1.3 mV of zero, draw 1 sits at -1.9 to -3.7 mV and draw 2 at 38 to 41 mV.
-
-States of the integrators at the phase ends over cycles 32 to 288, in units of full scale (extracted core, the CI
-run), beside the ideal loop of the architecture at its decisions:
-
-| Input | x1 ideal | x1 tt | x1 ss_cold | x1 ff_hot | x2 ideal | x2 tt | x2 ss_cold | x2 ff_hot |
-|---|---|---|---|---|---|---|---|---|
-| -0.5 | -1.00 to 0.00 | -1.16 to 0.15 | -1.20 to 0.08 | -1.32 to 0.32 | -0.50 to 0.25 | -0.73 to 0.42 | -0.78 to 0.41 | -1.12 to 0.45 |
-| 0 | -0.50 to 0.50 | -0.82 to 0.68 | -0.70 to 0.80 | -0.54 to 0.96 | -0.50 to 0.25 | -0.67 to 0.59 | -0.60 to 0.65 | -0.78 to 0.78 |
-| 0.5 | -0.25 to 1.25 | -0.18 to 1.32 | -0.19 to 1.32 | -0.27 to 1.23 | -0.50 to 0.75 | -0.45 to 0.94 | -0.46 to 0.95 | -0.41 to 1.05 |
-
-The transistor loops reach about 0.2 to 0.6 of full scale beyond the ideal one, most at ff_hot. The integrators
-leak through the OTAs' finite gain and the comparator decides at its own offset, but part of the excess comes from
-the simulator. One run with Gear integration in place of the testbench's trapezoidal integration with xmu 0.4 (tt,
-input 0.5, 936 CPU seconds) stays inside the ideal range, with x1 from -0.14 to 1.13 and x2 from -0.41 to 0.70,
-the same bitstream mean and an offset of -0.13 mV. Before the comparator was reworked, x1 reached -1.72 and x2
--1.98 at tt and input -0.5.
-
-The behavioural model takes its parameters from the blocks at each corner (the extracted core and the schematics
-of the other blocks) and gives 68.3 to 68.8 dB of SNDR at -6 dBFS, limited by slew rate more than by dc gain. Started
-from a transistor run's states at cycle 32, its bitstream mean agrees with the transistors' within 0.0078 at every
-corner and input. The sinc3 decimator passes its Icarus and Verilator testbenches and its reset test, and routes on
-sky130hd with positive slack at both corners. The datasheet has the model's parameters, its plots and every row at
-every corner.
-
-Known open points that no row catches yet:
-
-- The OTA1 offset of 30 mismatch draws on the extracted core has 3 sigma of 5.99 mV, over its 4.8 mV share of the
-  offset budget (`runs/ota1_mismatch.txt`).
-- At the crossings of the specification's ranges (`make crossings`, `runs/crossings.log`) the first integrator
-  misses the settling row at high supply with the capacitors high, and its phase margin at ss and 0 C with the
-  passives low. See `signoff/pending`.
-- The comparator alone decides inputs within 3 mV of its threshold on the wrong side under trapezoidal
-  integration. Only the one modulator run above has been repeated with Gear.
+Known open points that no row catches yet are listed in `signoff/pending`: the OTA1 offset share, our power and
+margin targets, the CMFB's steered fraction, the cascodes' headroom at the boost peak, OTA2's settling at ss_cold,
+the absent KLayout antenna deck, and the recorded runs that were not made again on this circuit.
 
 ## Ports
 
@@ -226,5 +199,20 @@ rejects 3,400 to 4,600.
 | Whole `.ci/run` on a clean clone, 8 cores, eight sign-off jobs | 26 min 21 s wall, 166 CPU minutes; one more ngspice run (the Gear run above) shared the machine for its first 16 minutes | revision 3ec4741 |
 | `signoff run signoff/ota_core.toml` | 15 s wall, 23 CPU seconds, with the planted layout fault | |
 
-These are measurements, not timed tests. CI is held to about 150 CPU minutes, so that it also finishes well inside
-its limit of 120 minutes on a machine of 2 cores.
+The machine of this work ran the same tt modulator run of revision 2c63946 in 508 CPU seconds, 2.07 times the
+245 s above, with three runs at a time, and the same run of this revision in 528 s, so the circuit changes cost
+about 4 % a long run. The runs below are new in CI, measured on that slower machine; the last column divides by
+2.07 to compare with the tables above.
+
+| Run | CPU on this machine | Scaled | Made by |
+|---|---|---|---|
+| settling bench, three steps, one corner | 157 to 170 s | 76 to 82 s | `signoff sim ... settling` at tt, several runs |
+| stability bench, one corner | 240 to 270 s | 116 to 130 s | `signoff sim ... stability`, sweeps now end at 100 MHz |
+| clkgen bench, one corner | 80 to 119 s | 39 to 57 s | `signoff sim ... clkgen`, six to eight runs sharing the machine |
+| comparator bench, one corner | 100 to 180 s | 48 to 87 s | `signoff sim ... comparator_margin`, likewise |
+| `signoff run signoff/crossings.toml`, four crossings | 9 min wall, 37 CPU minutes | 18 CPU minutes | the whole configuration with six jobs |
+| `make fine-edges`, outside CI | 1877 s against 588 s for the normal run | | `runs/fine_edges.txt` |
+
+Added to the 132 CPU minutes of revision 021c678, the new short benches and the longer settling bench (six runs with
+its planted fault) bring CI to about 170 scaled CPU minutes, over the 150 that keep it inside its limit on a
+machine of 2 cores. This is listed in `signoff/pending`, and the whole `.ci/run` of this revision was not timed.
