@@ -31,24 +31,24 @@ The figures below are from the extracted core (ota and cmfb from their layout) w
 schematics. The whole sign-off of this revision was not run to its end before these notes were written, so each
 figure names the run that made it:
 
-- (a) `signoff run signoff/crossings.toml` with the boost units at full width and CL1 at 1.1 pF, before ib1 was cut
-  to 4 nA and the CMFB went back to a quarter of the sink;
 - (b) `signoff sim` of the bench at the corners named, with ib1 at 4 nA and the CMFB steering half of the sink;
 - (c) `signoff sim signoff/honedslew.toml modulator --corner tt --at input_fs=0` on the circuit of this revision;
 - (d) `signoff run signoff/ota_core.toml` with the CMFB steering half of the sink (the core's own margin does not
   depend on the ib1 copy, which is outside the core);
-- (e) the CI run on revision 021c678, before this work, for the rows that no later run repeated.
+- (e) the CI run on revision 021c678, before this work, for the rows that no later run repeated;
+- (f) `signoff run signoff/crossings.toml` of a `.ci/run` on a clean clone of revision ff4beee, whose circuit is
+  this revision's.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.55 mV | ss_cold | (b) | met |
-| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.52 mV | ff, 70 C, 1.62 V, passives low | (b) | met |
+| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | (f) | met |
 | Phase margin, first integrator | at least 55 deg (ours 60 deg) | 58.7 deg | ff_hot, p2, boost forced | (b) | met, our target missed |
-| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 59.9 deg | ff, 70 C, 1.62 V, passives low | (b) | met, our target missed |
+| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 60.4 deg | ff, 70 C, 1.62 V, passives low | (f) | met |
 | Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 58.8 deg | ff_hot | (d) | met |
-| Phase margin, second integrator | at least 55 deg | 63.3 deg | ss, 0 C, 1.62 V, passives low | (a) | met |
-| Common-mode phase margins | at least 55 deg | 84.9 deg | ss, 0 C, 1.62 V, passives low | (a) | met |
-| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.3 uVrms | ff, 70 C, 1.62 V, passives low | (a) | met |
+| Phase margin, second integrator, at the crossings | at least 55 deg | 62.3 deg | ss, 0 C, 1.62 V, passives low | (f) | met |
+| Common-mode phase margins, at the crossings | at least 55 deg | 84.1 deg | ff, 70 C, 1.98 V, passives high | (f) | met |
+| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C), at the crossings | at most 60 uVrms | 42.2 uVrms | ff, 70 C, 1.62 V, passives low | (f) | met |
 | Power at 1.8 V, 27 C | at most 0.5 uW (ours 0.45 uW) | 0.493 uW | tt, input 0 | (c) | met, our target missed |
 | Decisions against the run's threshold (own row) | none | 0 | tt, input 0 | (c) | met |
 | Common-mode error at cycle 32 | at most 50 mV | 17.9 mV | tt, input 0 | (c) | met |
