@@ -179,7 +179,7 @@ transfer phase wants no longer costs the hold phase.
      - As 5 with the boost output units at three quarters of the diode's width (12 in effect), extracted core
      - 58.91 at ff_hot (p2 boost), 64.0 at tt, 60.16 at ff_hot_low_supply
 
-The transfer phase with the boost forced at 50 nA a diode sets the margin at ff_hot. More CL1 or fewer boost units
+With ib1 at 4 nA and the quarter-steered CMFB of the final circuit the same cases give 59.18 degrees at ff_hot and 60.42 at ff_hot_low_supply. The transfer phase with the boost forced at 50 nA a diode sets the margin at ff_hot. More CL1 or fewer boost units
 would raise it at the cost of settling and of power, which has no margin left, so the 60-degree target stays
 missed at ff_hot and is listed in ``signoff/pending``.
 

@@ -37,13 +37,15 @@ figure names the run that made it:
   depend on the ib1 copy, which is outside the core);
 - (e) the CI run on revision 021c678, before this work, for the rows that no later run repeated;
 - (f) `signoff run signoff/crossings.toml` of a `.ci/run` on a clean clone of revision ff4beee, whose circuit is
-  this revision's.
+  this revision's;
+- (g) `signoff sim signoff/honedslew.toml stability --corner ff_hot` on the circuit of this revision.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.55 mV | ss_cold | (b) | met |
 | Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | (f) | met |
-| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 58.7 deg | ff_hot, p2, boost forced | (b) | met, our target missed |
+| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 59.2 deg | ff_hot, p2, boost forced | (g) | met, our target missed |
+| Phase margin, second integrator, and common-mode margins | at least 55 deg | 63.9 and 84.1 deg | ff_hot | (g) | met |
 | Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 60.4 deg | ff, 70 C, 1.62 V, passives low | (f) | met |
 | Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 58.8 deg | ff_hot | (d) | met |
 | Phase margin, second integrator, at the crossings | at least 55 deg | 62.3 deg | ss, 0 C, 1.62 V, passives low | (f) | met |
