@@ -86,8 +86,8 @@ Overshoot that outlives the boost
   A subtraction mirror cut to a quarter of its area turned the boost off a microsecond earlier and left the
   overshoot unchanged (``runs/attempts.rst``). While the slew runs, the input pair is switched fully, the off side's
   load diode runs to the rail, and the output keeps its current until that node comes back, whatever the tail is
-  doing by then. The boost now has 16 output units in place of 8, so the slew ends about a microsecond earlier and
-  the recovery gets the rest of the phase. The transfer-phase margin with the boost forced pays for it.
+  doing by then. The boost now mirrors its diode 12 times in place of 8 (16 units of three quarters of its width), so
+  the slew ends about a microsecond earlier and the recovery gets the rest of the phase. The transfer-phase margin with the boost forced pays for it.
 
 Hold-phase margin set by the mirror poles
   At ss, 0 C, 1.62 V with the passives low the first integrator held only 54.1 degrees in the hold phase at idle.

@@ -212,8 +212,8 @@ modulator run of one sign-off run. Each finding below carries its failing case f
        each p2 wherever the previous phase left it, and x1 overshot by 32 to 38 mV.
      - major
      - The sensing node is pulled to the edge of conduction in every p1 by about 4 nA, while a switch takes the
-       excess mirror's supply away so that the reset is not copied into the boost. The boost has 16 output units
-       a side, so the slew ends about a microsecond earlier and the overshoot has the rest of the phase to recover.
+       excess mirror's supply away so that the reset is not copied into the boost. The boost mirrors its diode
+       12 times in place of 8 (16 units of three quarters of its width), so the slew ends about a microsecond earlier and the overshoot has the rest of the phase to recover.
        The settling bench steps from the reset state and from two running states and prints the boost's onset and
        its fall to 10 %.
      - The ``settling`` row and our own ``settling_target`` row (0.7 mV) at every corner and in
