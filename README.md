@@ -31,18 +31,19 @@ The figures below are from the extracted core (ota and cmfb from their layout) w
 schematics. The whole sign-off of this revision was not run to its end before these notes were written, so each
 figure names the run that made it:
 
-- (b) `signoff sim` of the bench at the corners named, with ib1 at 4 nA and the CMFB steering half of the sink;
 - (c) `signoff sim signoff/honedslew.toml modulator --corner tt --at input_fs=0` on the circuit of this revision;
 - (d) `signoff run signoff/ota_core.toml` with the CMFB steering half of the sink (the core's own margin does not
   depend on the ib1 copy, which is outside the core);
 - (e) the CI run on revision 021c678, before this work, for the rows that no later run repeated;
 - (f) `signoff run signoff/crossings.toml` of a `.ci/run` on a clean clone of revision ff4beee, whose circuit is
   this revision's;
-- (g) `signoff sim signoff/honedslew.toml stability --corner ff_hot` on the circuit of this revision.
+- (g) `signoff sim signoff/honedslew.toml stability --corner ff_hot` on the circuit of this revision;
+- (h) the settling bench inside `signoff run signoff/honedslew.toml` of the same `.ci/run` as (f), read from its
+  logs while the run was still going (the whole run had not ended).
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.55 mV | ss_cold | (b) | met |
+| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.30 mV | tt (0.29 at ss_cold, 0.20 at ff_hot) | (h) | met |
 | Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | (f) | met |
 | Phase margin, first integrator | at least 55 deg (ours 60 deg) | 59.2 deg | ff_hot, p2, boost forced | (g) | met, our target missed |
 | Phase margin, second integrator, and common-mode margins | at least 55 deg | 63.9 and 84.1 deg | ff_hot | (g) | met |
