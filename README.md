@@ -62,8 +62,8 @@ figure names the run that made it:
 | SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 69.4 dB | tt | `make model` with OTA2's own core, before the OTA1 work | met |
 | The model's other rows, the bitstream mean at ss_cold, ff_hot and in the draws, the agreement | as locked | see (e) | | (e) | met then, not repeated |
 
-In the settling bench the boost of OTA1 starts 0.2 to 0.7 us into p2 where the sensing reset acts (2.5 us at
-ss_cold), and falls to a tenth of its peak 6 to 10 us in. At the crossings OTA1 also leaves 0.35 to 0.52 mV.
+In the settling bench (run (h)) the boost of OTA1 starts at most 0.41, 0.69 and 0.23 us into p2 at tt, ss_cold and
+ff_hot, worst over the three steps, and falls to a tenth of its peak by 7.1, 9.7 and 5.4 us.
 
 The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (run (c)):
 
