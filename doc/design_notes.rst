@@ -264,6 +264,28 @@ Loop sweep that started above the common-mode loop's gain
   because one of them already read -172 degrees there. The sweeps start at 1 Hz again and stop at 100 MHz in place
   of 1 GHz, two decades above the highest crossover.
 
+SR latch that flips in the quiet part of p2
+  The first CI run of the final circuit (revision 0571b45) had one decision 100 to 230 mV against its threshold
+  in three of the six mismatch runs at tt. The bitstream did not change at a clock edge. The comparator's SR latch
+  flipped 1 to 5 us into p2, with p1 low, lp and ln at the supply and set and reset both low, so the DAC changed
+  sides within the phase. Each of the nine flips read came in a step 64 to 70 times shorter than the one before
+  it, which is two step cuts of 8 after failed Newton iterations, and each came as OTA2's boost started within a
+  step of 0.2 to 1 us. A run that saved every node over one flip showed std-cell stack nodes of the clock generator and of the
+  testbench flip-flop at 2.2 to 3.9 V, since the kit's standard-cell netlists give their devices no junction area.
+  No physical mechanism can flip a static latch whose inputs are both low, so the count is an integration
+  artifact. The same six runs were repeated with other settings (``signoff sim`` on copies of the bench):
+
+  - xmu 0.2, a maximum step of 0.5 or 0.3 us, vntol 1e-7 and OTA2 with OTA1's p1 sensing reset each left one or
+    two flipped decisions in another draw or input of the six 288-cycle runs.
+  - On a 1.1 ms run that flipped at cycle 33 (input 0.5, draw 1), rshunt 1e12 ohm, gmin 1e-10, chgtol 1e-16,
+    abstol 1e-14, vntol 1e-7, reltol 5e-4, xmu 0, a maximum step of 0.1 us and Gear each removed that flip, and
+    itl4 of 100 left the run unchanged. Any change of the time steps moves the flips to other cycles, so only
+    whole sets of runs can tell, and rshunt and gmin would leak the summing nodes.
+
+  Sign-off keeps trapezoidal integration with xmu 0.4 for its CPU budget, and the row stays in ``signoff/pending``
+  with these runs. The nominal runs at every corner had no flip in the same CI run. The OTA2 sensing reset also
+  raised the power at tt to 0.497 uW and was reverted.
+
 Model and characterisation
 --------------------------
 

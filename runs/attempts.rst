@@ -212,7 +212,51 @@ on the extracted core of its own layout build.
    * - 5
      - As 3 with ib1 cut from 5 to 4 nA (bias M1 at W 3.2)
      - 0.502 (207 nA)
+   * - 6
+     - OTA2 with OTA1's p1 sensing reset (about 1.3 nA) and switched excess-mirror supply
+     - 0.497 (OTA1 201 nA, OTA2 39.5 nA against 37.3), reverted
 
 Neither the boost's gain nor the reset current nor the bias moves OTA1's current much, so the extra 60 nA is
 charge that the class-A core moves, not current that it idles at. The quiescent supply of OTA1 in the stability
 bench rose from 103 to 121 nA in p2 and 131 nA in p1.
+
+Wrong decisions in the mismatch draws
+-------------------------------------
+
+The row ``decisions_mismatch`` allows no decision more than 5 mV on the wrong side of a run's own threshold, in
+either mismatch draw at tt at the three inputs. The first CI run of the final circuit (revision 0571b45) missed it
+with one decision in each of three runs, every one an SR latch flip in the quiet part of p2 (``doc/design_notes.rst``).
+Each attempt ran the six runs with ``signoff sim signoff/honedslew.toml modulator --corner tt --samples 2`` on a copy
+of the bench, on the extracted core. Six to ten runs shared the machine, so the CPU times compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Runs with a wrong decision (worst margin)
+     - CPU a run
+   * - 0
+     - The bench as it stands: trapezoidal, xmu 0.4, maximum step 1 us
+     - 3 of 6 (-212 mV)
+     - 480 to 640 s
+   * - 1
+     - Maximum step 0.5 us
+     - 1 of 6, two decisions (-189 mV)
+     - 720 to 810 s
+   * - 2
+     - Maximum step 0.3 us
+     - 1 of 6 (-133 mV)
+     - 675 to 855 s
+   * - 3
+     - xmu 0.2
+     - 1 of 6 (-27 mV)
+     - 880 to 960 s
+   * - 4
+     - OTA2 with the p1 sensing reset, xmu 0.4
+     - 2 of 6 (-163 mV)
+     - 770 to 935 s
+   * - 5
+     - vntol 1e-7 in place of 1e-6
+     - 2 of 6 (-290 mV)
+     - 675 to 775 s
