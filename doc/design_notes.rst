@@ -275,15 +275,17 @@ SR latch that flips in the quiet part of p2
   No physical mechanism can flip a static latch whose inputs are both low, so the count is an integration
   artifact. The same six runs were repeated with other settings (``signoff sim`` on copies of the bench):
 
-  - xmu 0.2, a maximum step of 0.5 or 0.3 us, vntol 1e-7 and OTA2 with OTA1's p1 sensing reset each left one or
-    two flipped decisions in another draw or input of the six 288-cycle runs.
+  - xmu 0.2, a maximum step of 0.5 or 0.3 us, vntol 1e-7, OTA2 with OTA1's p1 sensing reset and Gear integration
+    each left one or two flipped decisions in another draw or input of the six 288-cycle runs. The Gear runs took
+    1785 to 2340 CPU seconds against 480 to 640, and flipped in the same way, as OTA2's boost started.
   - On a 1.1 ms run that flipped at cycle 33 (input 0.5, draw 1), rshunt 1e12 ohm, gmin 1e-10, chgtol 1e-16,
     abstol 1e-14, vntol 1e-7, reltol 5e-4, xmu 0, a maximum step of 0.1 us and Gear each removed that flip, and
     itl4 of 100 left the run unchanged. Any change of the time steps moves the flips to other cycles, so only
     whole sets of runs can tell, and rshunt and gmin would leak the summing nodes.
 
-  Sign-off keeps trapezoidal integration with xmu 0.4 for its CPU budget, and the row stays in ``signoff/pending``
-  with these runs. The nominal runs at every corner had no flip in the same CI run. The OTA2 sensing reset also
+  Because Gear flips as well, the cause lies in the Newton solution of the step in which OTA2's boost starts, not
+  in the integration formula. Sign-off keeps trapezoidal integration with xmu 0.4, and the row stays in
+  ``signoff/pending`` with these runs. The nominal runs at every corner had no flip in the same CI run. The OTA2 sensing reset also
   raised the power at tt to 0.497 uW and was reverted.
 
 Model and characterisation

@@ -260,3 +260,11 @@ of the bench, on the extracted core. Six to ten runs shared the machine, so the 
      - vntol 1e-7 in place of 1e-6
      - 2 of 6 (-290 mV)
      - 675 to 775 s
+   * - 6
+     - Gear integration (``option method=gear`` in place of xmu 0.4)
+     - 1 of 6, two decisions (-131 mV)
+     - 1785 to 2340 s
+
+Every setting moved the flips to other cycles and draws, and none removed them. Each flip read (eleven, Gear's
+included) came as OTA2's boost started in the quiet part of p2, and Gear shows that the integration formula is not
+the cause.
