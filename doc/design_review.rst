@@ -239,7 +239,8 @@ modulator run of one sign-off run. Each finding below carries its failing case f
      - major
      - Equal fixed and steered units (half of each sink steered) were built and then reverted, because OTA1's
        power had no margin left. OTA2 steers half of its sink, because its smaller mirrors need the range.
-     - Not answered for OTA1; the pending list says so.
+     - ``make ota1-mismatch`` on the final core (``runs/ota1_mismatch.txt``): every draw within 44.2 mV of vcm
+       with a quarter of each sink steered, inside our 50 mV target.
    * - R30
      - The comparator's winning latch node dipped to 0.73 V while its buffers tripped at 0.62 to 0.68 V.
      - minor

@@ -8,18 +8,19 @@ Figures are from the schematic.
   Written by ``make ota1-mismatch``: 30 fixed-seed mismatch draws of OTA1 at tt (``benches/ota1_mismatch.sp``),
   each with the OTA in unity differential feedback around vcm and its switched-capacitor CMFB clocked for 80 cycles
   from a supply ramp, measured over cycles 74 to 80. The CSV has one row a draw and the text file the summary from
-  ``python/honedslew/mismatch.py``. Extracted core (ota and cmfb from their layout), with the boost gate and the
-  small excess mirror.
+  ``python/honedslew/mismatch.py``. Extracted core (ota and cmfb from their layout) of the final circuit, with the
+  p1 sensing reset, the switched excess-mirror supply, 16 boost units and a quarter of each sink steered.
 
-  - Offset: sigma 2.00 mV, so 3 sigma is 5.99 mV, which misses its 4.8 mV share of the offset budget.
-    The largest draw is -4.64 mV.
-  - Idle supply current of OTA1: 95 to 112 nA in every draw, so no draw idles with its boost on.
-  - Output common mode: 29 draws within 46 mV of vcm and draw 19 at -52.9 mV, with less than 2 uV of drift over the
-    window in every draw. The CMFB is proportional, so a settled draw keeps an error in proportion to its mirror
-    mismatch.
+  - Offset: sigma 2.01 mV, so 3 sigma is 6.02 mV, which misses its 4.8 mV share of the offset budget.
+    The largest draw is -6.27 mV, the only one past the share.
+  - Idle supply current of OTA1: 110 to 128 nA in 21 draws and 140 to 165 nA in nine, whose boost therefore
+    carries current in unity feedback. The dead-band edge was not moved.
+  - Output common mode: every draw within 44.2 mV of vcm, with less than 2 uV of drift over the window. The CMFB
+    is proportional, so a settled draw keeps an error in proportion to its mirror mismatch.
 
-  The same run on the schematic, before the boost gate and the excess mirror change, gave sigma 1.82 mV (3 sigma
-  5.47 mV) and every draw within 46.4 mV of vcm.
+  The core before the margin work gave sigma 2.00 mV (3 sigma 5.99 mV, largest -4.64 mV), idle currents of 95 to
+  112 nA and draw 19 at -52.9 mV. The schematic before the boost gate and the excess mirror change gave sigma
+  1.82 mV (3 sigma 5.47 mV) and every draw within 46.4 mV of vcm.
 
 ``ota1_mismatch_40_cycles.csv``
   The same 30 draws measured over cycles 34 to 40, kept because it shows why the first version of this bench, which
