@@ -28,44 +28,47 @@ The mean of 2 bs - 1 equals the input over full scale (0.6 V differential peak).
 ## Results
 
 The figures below are from the extracted core (ota and cmfb from their layout) with the other blocks on their
-schematics. The whole sign-off of this revision was not run to its end before these notes were written, so each
-figure names the run that made it:
+schematics, or from the model where the row says so. Unless a row names another run, they come from one `.ci/run`
+on a clean clone of revision b3e3ba9: `signoff/crossings.toml` and `signoff/ota_core.toml` ended SIGNOFF PASS, and
+`signoff/honedslew.toml` ended SIGNOFF OPEN with two rows listed in `signoff/pending`.
 
-- (c) `signoff sim signoff/honedslew.toml modulator --corner tt --at input_fs=0` on the circuit of this revision;
-- (d) `signoff run signoff/ota_core.toml` with the CMFB steering half of the sink (the core's own margin does not
-  depend on the ib1 copy, which is outside the core);
-- (e) the CI run on revision 021c678, before this work, for the rows that no later run repeated;
-- (f) `signoff run signoff/crossings.toml` of a `.ci/run` on a clean clone of revision ff4beee, whose circuit is
-  this revision's;
-- (g) `signoff sim signoff/honedslew.toml stability --corner ff_hot` on the circuit of this revision;
-- (h) the settling bench inside `signoff run signoff/honedslew.toml` of the same `.ci/run` as (f), read from its
-  logs while the run was still going (the whole run had not ended).
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 68.6 dB | tt (69.7 at the best corner) | met |
+| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.30 mV | tt (0.20 to 0.30 over the corners) | met |
+| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | met |
+| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 59.2 deg | ff_hot, p2, boost forced | met, our target missed |
+| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 60.4 deg | ff, 70 C, 1.62 V, passives low | met |
+| Phase margin, second integrator | at least 55 deg | 63.9 deg (62.3 at the crossings) | ff_hot | met |
+| Common-mode phase margins | at least 55 deg | 84.1 deg (84.1 at the crossings) | ff_hot | met |
+| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 59.4 deg | ff_hot | met |
+| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.2 uVrms | ff_hot and the crossings | met |
+| Power at 1.8 V, 27 C | at most 0.5 uW (ours 0.45 uW) | 0.493 uW | tt, input 0 (0.468 and 0.471 at -0.5 and 0.5) | met, our target missed |
+| Bitstream mean error, every corner and both mismatch draws | at most 0.02 | 0.0078 | tt, input 0.5 | met |
+| Model against transistors, bitstream mean | at most 0.02 | 0.0078 | nine runs | met |
+| Common-mode error at cycle 32 | at most 50 mV | 35.9 mV | ff_hot, input -0.5 | met |
+| Decisions against the run's threshold, nominal and agreement runs (own row) | none | 0 | 18 runs | met |
+| Decisions against the run's threshold, mismatch draws (own row) | none | 1 in each of 3 of 6 runs | tt, draws 1 and 2 | missed, listed |
+| Clock non-overlap gap (own row) | at least 2 ns | 2.35 ns | ff_hot | met |
+| Fall of p1d and p2d after p1 and p2 (own row) | at least 1 ns | 1.21 ns | ff_hot | met |
+| Comparator buffer margin (own row) | at least 150 mV | 164 mV | ss_cold | met |
+| Decimator bench, reset test, routed flow | no failure, no violation | 0, 0, 0; setup slack 10257 ns, hold slack 0.091 ns | | met |
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.30 mV | tt (0.29 at ss_cold, 0.20 at ff_hot) | (h) | met |
-| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | (f) | met |
-| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 59.2 deg | ff_hot, p2, boost forced | (g) | met, our target missed |
-| Phase margin, second integrator, and common-mode margins | at least 55 deg | 63.9 and 84.1 deg | ff_hot | (g) | met |
-| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 60.4 deg | ff, 70 C, 1.62 V, passives low | (f) | met |
-| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 58.8 deg | ff_hot | (d) | met |
-| Phase margin, second integrator, at the crossings | at least 55 deg | 62.3 deg | ss, 0 C, 1.62 V, passives low | (f) | met |
-| Common-mode phase margins, at the crossings | at least 55 deg | 84.1 deg | ff, 70 C, 1.98 V, passives high | (f) | met |
-| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C), at the crossings | at most 60 uVrms | 42.2 uVrms | ff, 70 C, 1.62 V, passives low | (f) | met |
-| Power at 1.8 V, 27 C | at most 0.5 uW (ours 0.45 uW) | 0.493 uW | tt, input 0 | (c) | met, our target missed |
-| Decisions against the run's threshold (own row) | none | 0 | tt, input 0 | (c) | met |
-| Common-mode error at cycle 32 | at most 50 mV | 17.9 mV | tt, input 0 | (c) | met |
-| Bitstream mean error | at most 0.02 | 0 | tt, input 0 | (c) | met |
-| Clock non-overlap gap (own row) | at least 2 ns | 2.20 ns | ff_hot | clkgen bench, before the OTA work | met |
-| Fall of p1d and p2d after p1 and p2 (own row) | at least 1 ns | 1.23 ns | ff_hot | clkgen bench, before the OTA work | met |
-| Comparator buffer margin (own row) | at least 150 mV | 164 mV | ss_cold | comparator bench, before the OTA work | met |
-| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 69.4 dB | tt | `make model` with OTA2's own core, before the OTA1 work | met |
-| The model's other rows, the bitstream mean at ss_cold, ff_hot and in the draws, the agreement | as locked | see (e) | | (e) | met then, not repeated |
+Every planted fault was caught: the sinc3 register width by the decimator bench, the sampling capacitor by the SNDR
+row (56.5 dB), the ib1 copy length by the settling row (12.2 mV at ss_cold) and the gate strap short by the core's
+LVS. The stretch rows printed 16.9 dB of SNDR advantage over a constant-tail OTA at ff_hot (model) and 77.3 dB at
+the 65.536 kHz clock (model). The untrimmed offset of the two draws was -4.0 and -0.77 mV.
 
-In the settling bench (run (h)) the boost of OTA1 starts at most 0.41, 0.69 and 0.23 us into p2 at tt, ss_cold and
-ff_hot, worst over the three steps, and falls to a tenth of its peak by 7.1, 9.7 and 5.4 us.
+The wrong decisions of the mismatch draws are not decisions of the circuit. In each one the comparator's SR latch
+flips in the quiet part of p2 with both of its inputs low, as OTA2's boost starts within a long time step, and
+every integration setting that was tried, Gear included, moved the flips to other cycles without removing them
+(`doc/design_notes.rst`, `runs/attempts.rst`).
 
-The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (run (c)):
+In the settling bench the boost of OTA1 starts at most 0.41, 0.69 and 0.23 us into p2 at tt, ss_cold and ff_hot,
+worst over the three steps, and falls to a tenth of its peak by 7.1, 9.7 and 5.4 us (the CI run on revision
+8bcdbc1, the same circuit).
+
+The modulator testbench prints the supply current of each block, averaged over cycles 32 to 288 (tt, input 0):
 
 | Block | Current (nA) | Power (nW) |
 |---|---|---|
@@ -79,8 +82,13 @@ The modulator testbench prints the supply current of each block, averaged over c
 
 OTA1 draws about 60 nA more than before the margin work, most of it while it moves charge in p2 (its quiescent
 supply is 121 nA in p2 and 131 nA in p1). Neither the boost's gain, nor the sensing reset, nor the bias current
-explains it (`runs/attempts.rst`), so ib1 is cut from 5 to 4 nA to hold the specification's power row, and our
-0.45 uW target stays open in `signoff/pending`.
+explains it (`runs/attempts.rst`), so ib1 is cut from 5 to 4 nA to hold the specification's power row. In the
+mismatch draws at tt the modulator takes 0.590 uW in draw 1 (OTA1 up to 255 nA) and 0.442 to 0.476 uW in draw 2.
+Our 0.45 uW target stays open in `signoff/pending`.
+
+`make ota1-mismatch` on the final core (`runs/ota1_mismatch.txt`) gives an offset sigma of 2.01 mV (3 sigma
+6.02 mV against its 4.8 mV share) and every draw's output common mode within 44.2 mV of vcm. Nine of its 30 draws
+idle at 140 to 165 nA against 110 to 128 nA.
 
 The noise figure is the root sum of three terms at ff_hot: kT/C of Cs1, OTA white noise sampled at the end of p2 and
 folded into the band (from the white floor below the loop's crossover and the measured tau), and the OTA noise inside
@@ -91,15 +99,14 @@ the largest transient. During p1 the circuit holds the boost off, so the hold ca
 0.4 pF capacitor switched onto each summing node in p1 keeps them well above the transfer phase. The worst case is
 now the transfer phase with the boost forced.
 
-The earlier CI run (e) also recorded the integrator states, the decision thresholds, the mismatch draws and the
-model; those tables are in the datasheet, which has not been generated again from a run of this revision. One
-modulator run at tt with time points through every clock edge (`make fine-edges`, `runs/fine_edges.txt`) gives
-the same bitstream mean and decisions as the normal run, with x1 and x2 inside a smaller range, so part of the
-states' excess over the ideal loop comes from the simulator.
+The datasheet's tables are from an earlier CI run (revision 021c678) and have not been generated again from a run
+of this revision. One modulator run at tt with time points through every clock edge (`make fine-edges`,
+`runs/fine_edges.txt`) gives the same bitstream mean and decisions as the normal run, with x1 and x2 inside a
+smaller range, so part of the states' excess over the ideal loop comes from the simulator.
 
 Known open points that no row catches yet are listed in `signoff/pending`: the OTA1 offset share, our power and
-margin targets, the CMFB's steered fraction, the cascodes' headroom at the boost peak, OTA2's settling at ss_cold,
-the absent KLayout antenna deck, and the recorded runs that were not made again on this circuit.
+margin targets, the cascodes' headroom at the boost peak, OTA2's settling at ss_cold and its sensing reset, the
+absent KLayout antenna deck, the CI's CPU budget and the recorded runs that were not made again on this circuit.
 
 ## Ports
 
@@ -217,5 +224,8 @@ about 4 % a long run. The runs below are new in CI, measured on that slower mach
 | `make fine-edges`, outside CI | 1877 s against 588 s for the normal run | | `runs/fine_edges.txt` |
 
 Added to the 132 CPU minutes of revision 021c678, the new short benches and the longer settling bench (six runs with
-its planted fault) bring CI to about 170 scaled CPU minutes, over the 150 that keep it inside its limit on a
-machine of 2 cores. This is listed in `signoff/pending`, and the whole `.ci/run` of this revision was not timed.
+its planted fault) bring CI to about 170 scaled CPU minutes. The whole `.ci/run` of revision b3e3ba9 on a clean
+clone of this machine took 82 minutes wall and 424 CPU minutes (`/usr/bin/time`), 205 scaled by 2.07, with six
+sign-off jobs. Up to seven other ngspice runs shared the machine during parts of it, so its CPU time reads
+high. Either figure is over the 150 scaled minutes that keep CI inside its limit on a machine of 2 cores, and this
+is listed in `signoff/pending`.
