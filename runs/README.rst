@@ -36,21 +36,19 @@ Figures are from the schematic.
   run takes 212 to 274 CPU seconds and has no wrong decision. Draw 2 at input 0 takes 0.512 uW.
 
 ``crossings.log``
-  Written by ``make crossings``: the settling, stability and noise benches, and the modulator at input 0.5, at four
-  crossings of the specification's ranges that the sign-off corners do not cover (``tools/crossings.toml``): ss at
-  0 C and 1.98 V with the passives high, ff at 70 C and 1.62 V with the passives low, ss at 0 C and 1.62 V with the
-  passives low, and ff at 70 C and 1.98 V with the passives high. Extracted core.
+  Written by ``make crossings``: the modulator at input 0.5 at four crossings of the specification's ranges that
+  the sign-off corners do not cover (``tools/crossings.toml``): ss at 0 C and 1.98 V with the passives high, ff at
+  70 C and 1.62 V with the passives low, ss at 0 C and 1.62 V with the passives low, and ff at 70 C and 1.98 V with
+  the passives high. The settling, stability and noise benches at the same crossings are signed off in
+  ``signoff/crossings.toml``. Extracted core of the final circuit.
 
-  - The first integrator's settling misses 1 mV at both crossings with 1.98 V and the passives high (1.11 and
-    1.92 mV). The boost overshoots by about 25 mV, and the rest settles at the quiescent tail, so the error at the
-    end of the phase depends on where that recovery stands.
-  - Its phase margin misses 55 degrees at ss, 0 C, 1.62 V with the passives low (54.1 degrees, hold phase at the
-    quiescent tail). The lighter capacitors raise the hold-phase crossover.
-  - Noise, the other margins, the bitstream mean, the start-up common mode and the decisions are met at every
-    crossing. The power figure printed there is not a row, because the specification states power at 1.8 V and
+  - Every crossing has the exact bitstream mean (0.5), no wrong decision, and a start-up common-mode error of at
+    most 30.7 mV.
+  - Power reads 0.379 to 0.593 uW. It is not a row there, because the specification states power at 1.8 V and
     27 C only.
 
-  Both misses are listed in ``signoff/pending``.
+  On the core before the margin work the same crossings missed settling (1.11 and 1.92 mV) and the first
+  integrator's margin (54.1 degrees), which the present circuit meets in ``signoff/crossings.toml``.
 
 ``converged.txt``
   Written by ``make converged``: the modulator testbench at tt for the three inputs, run once at the default
