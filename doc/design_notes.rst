@@ -270,9 +270,10 @@ SR latch that flips in the quiet part of p2
   flipped 1 to 5 us into p2, with p1 low, lp and ln at the supply and set and reset both low, so the DAC changed
   sides within the phase. Each of the nine flips read came in a step 64 to 70 times shorter than the one before
   it, which is two step cuts of 8 after failed Newton iterations, and each came as OTA2's boost started within a
-  step of 0.2 to 1 us. A run that saved every node over one flip showed std-cell stack nodes of the clock generator and of the
-  testbench flip-flop at 2.2 to 3.9 V, since the kit's standard-cell netlists give their devices no junction area.
-  No physical mechanism can flip a static latch whose inputs are both low, so the count is an integration
+  step of 0.2 to 1 us. A run that saved every node over one flip showed std-cell stack nodes of the clock
+  generator and of the testbench flip-flop at 2.2 to 3.9 V, and the kit's standard-cell netlists give their
+  devices no junction area, but the six decks run again by hand with junction areas on every standard-cell
+  device still flipped in two runs. No physical mechanism can flip a static latch whose inputs are both low, so the count is an integration
   artifact. The same six runs were repeated with other settings (``signoff sim`` on copies of the bench):
 
   - xmu 0.2, a maximum step of 0.5 or 0.3 us, vntol 1e-7, OTA2 with OTA1's p1 sensing reset and Gear integration
@@ -285,8 +286,8 @@ SR latch that flips in the quiet part of p2
 
   Because Gear flips as well, the cause lies in the Newton solution of the step in which OTA2's boost starts, not
   in the integration formula. Sign-off keeps trapezoidal integration with xmu 0.4, and the row stays in
-  ``signoff/pending`` with these runs. The nominal runs at every corner had no flip in the same CI run. The OTA2 sensing reset also
-  raised the power at tt to 0.497 uW and was reverted.
+  ``signoff/pending`` with these runs, so no fix is in place. The nominal runs at every corner had no flip in the
+  same CI run. The OTA2 sensing reset also raised the power at tt to 0.497 uW and was reverted.
 
 Model and characterisation
 --------------------------

@@ -13,7 +13,7 @@ Figures are from the schematic.
 
   - Offset: sigma 2.01 mV, so 3 sigma is 6.02 mV, which misses its 4.8 mV share of the offset budget.
     The largest draw is -6.27 mV, the only one past the share.
-  - Idle supply current of OTA1: 110 to 128 nA in 21 draws and 140 to 165 nA in nine, whose boost therefore
+  - Idle supply current of OTA1: 110 to 129 nA in 21 draws and 140 to 165 nA in nine, whose boost therefore
     carries current in unity feedback. The dead-band edge was not moved.
   - Output common mode: every draw within 44.2 mV of vcm, with less than 2 uV of drift over the window. The CMFB
     is proportional, so a settled draw keeps an error in proportion to its mirror mismatch.

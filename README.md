@@ -88,7 +88,7 @@ Our 0.45 uW target stays open in `signoff/pending`.
 
 `make ota1-mismatch` on the final core (`runs/ota1_mismatch.txt`) gives an offset sigma of 2.01 mV (3 sigma
 6.02 mV against its 4.8 mV share) and every draw's output common mode within 44.2 mV of vcm. Nine of its 30 draws
-idle at 140 to 165 nA against 110 to 128 nA.
+idle at 140 to 165 nA against 110 to 129 nA.
 
 The noise figure is the root sum of three terms at ff_hot: kT/C of Cs1, OTA white noise sampled at the end of p2 and
 folded into the band (from the white floor below the loop's crossover and the measured tau), and the OTA noise inside
