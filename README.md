@@ -32,27 +32,27 @@ schematics, or from the model where the row says so. Unless a row names another 
 on a clean clone of revision b3e3ba9: `signoff/crossings.toml` and `signoff/ota_core.toml` ended SIGNOFF PASS, and
 `signoff/honedslew.toml` ended SIGNOFF OPEN with two rows listed in `signoff/pending`.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 68.6 dB | tt (69.7 at the best corner) | met |
-| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.30 mV | tt (0.20 to 0.30 over the corners) | met |
-| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | met |
-| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 59.2 deg | ff_hot, p2, boost forced | met, our target missed |
-| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 60.4 deg | ff, 70 C, 1.62 V, passives low | met |
-| Phase margin, second integrator | at least 55 deg | 63.9 deg (62.3 at the crossings) | ff_hot | met |
-| Common-mode phase margins | at least 55 deg | 84.1 deg (84.1 at the crossings) | ff_hot | met |
-| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 59.4 deg | ff_hot | met |
-| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.2 uVrms | ff_hot and the crossings | met |
-| Power at 1.8 V, 27 C | at most 0.5 uW (ours 0.45 uW) | 0.493 uW | tt, input 0 (0.468 and 0.471 at -0.5 and 0.5) | met, our target missed |
-| Bitstream mean error, every corner and both mismatch draws | at most 0.02 | 0.0078 | tt, input 0.5 | met |
-| Model against transistors, bitstream mean | at most 0.02 | 0.0078 | nine runs | met |
-| Common-mode error at cycle 32 | at most 50 mV | 35.9 mV | ff_hot, input -0.5 | met |
-| Decisions against the run's threshold, nominal and agreement runs (own row) | none | 0 | 18 runs | met |
-| Decisions against the run's threshold, mismatch draws (own row) | none | 1 in each of 3 of 6 runs | tt, draws 1 and 2 | missed, listed |
-| Clock non-overlap gap (own row) | at least 2 ns | 2.35 ns | ff_hot | met |
-| Fall of p1d and p2d after p1 and p2 (own row) | at least 1 ns | 1.21 ns | ff_hot | met |
-| Comparator buffer margin (own row) | at least 150 mV | 164 mV | ss_cold | met |
-| Decimator bench, reset test, routed flow | no failure, no violation | 0, 0, 0; setup slack 10257 ns, hold slack 0.091 ns | | met |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 250 Hz band (model) | at least 62 dB | 68.6 dB | tt (69.7 at the best corner) | model (CI run) | met |
+| Settling error of the first integrator, worst of the reset, full-scale and half-scale running steps | at most 1 mV (ours 0.7 mV) | 0.30 mV | tt (0.20 to 0.30 over the corners) | extracted core, other blocks schematic (CI run) | met |
+| Settling error at the four crossings | at most 1 mV (ours 0.7 mV) | 0.38 mV | ss, 0 C, 1.62 V, passives low | extracted core, other blocks schematic (CI run) | met |
+| Phase margin, first integrator | at least 55 deg (ours 60 deg) | 59.2 deg | ff_hot, p2, boost forced | extracted core, other blocks schematic (CI run) | met, our target missed |
+| Phase margin, first integrator, at the crossings | at least 55 deg (ours 60 deg) | 60.4 deg | ff, 70 C, 1.62 V, passives low | extracted core, other blocks schematic (CI run) | met |
+| Phase margin, second integrator | at least 55 deg | 63.9 deg (62.3 at the crossings) | ff_hot | extracted core, other blocks schematic (CI run) | met |
+| Common-mode phase margins | at least 55 deg | 84.1 deg (84.1 at the crossings) | ff_hot | extracted core, other blocks schematic (CI run) | met |
+| Phase margin of the drawn core alone (`signoff/ota_core.toml`) | at least 55 deg | 59.4 deg | ff_hot | extracted core (CI run) | met |
+| Input-referred noise, 0.5 to 250 Hz (estimate from .noise plus kT/C) | at most 60 uVrms | 42.2 uVrms | ff_hot and the crossings | extracted core, other blocks schematic (CI run) | met |
+| Power at 1.8 V, 27 C | at most 0.5 uW (ours 0.45 uW) | 0.493 uW | tt, input 0 (0.468 and 0.471 at -0.5 and 0.5) | extracted core, other blocks schematic (CI run) | met, our target missed |
+| Bitstream mean error, every corner and both mismatch draws | at most 0.02 | 0.0078 | tt, input 0.5 | extracted core, other blocks schematic (CI run) | met |
+| Model against transistors, bitstream mean | at most 0.02 | 0.0078 | nine runs | model against the extracted core (CI run) | met |
+| Common-mode error at cycle 32 | at most 50 mV | 35.9 mV | ff_hot, input -0.5 | extracted core, other blocks schematic (CI run) | met |
+| Decisions against the run's threshold, nominal and agreement runs (own row) | none | 0 | 18 runs | extracted core, other blocks schematic (CI run) | met |
+| Decisions against the run's threshold, mismatch draws (own row) | none | 1 in each of 3 of 6 runs | tt, draws 1 and 2 | extracted core, other blocks schematic (CI run) | missed, listed |
+| Clock non-overlap gap (own row) | at least 2 ns | 2.35 ns | ff_hot | schematic (CI run) | met |
+| Fall of p1d and p2d after p1 and p2 (own row) | at least 1 ns | 1.21 ns | ff_hot | schematic (CI run) | met |
+| Comparator buffer margin (own row) | at least 150 mV | 164 mV | ss_cold | schematic (CI run) | met |
+| Decimator bench, reset test, routed flow | no failure, no violation | 0, 0, 0; setup slack 10257 ns, hold slack 0.091 ns | logic and routed layout (CI run) | | met |
 
 Every planted fault was caught: the sinc3 register width by the decimator bench, the sampling capacitor by the SNDR
 row (56.5 dB), the ib1 copy length by the settling row (12.2 mV at ss_cold) and the gate strap short by the core's
